@@ -1,0 +1,22 @@
+Whole converter on a 70.75 MHz tone
+.include benches/converter.inc
+
+* -1 dBFS, 283 cycles over 64 samples, 0.2675 V peak a side
+VINPS vinps 0 sin(0.6 0.2675 70.75meg 0 0 17)
+VINNS vinns 0 sin(0.6 -0.2675 70.75meg 0 0 17)
+RINP vinps vinp 50
+RINN vinns vinn 50
+
+* awake from the start, so VCM starts at its operating point
+VPDS pds 0 0
+RPD pds pd 1k
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save valid code7 code6 code5 code4 code3 code2 code1 code0 clks vinps vinns pd
+tran 0.2n 4.33u
+wrdata codes.txt valid code7 code6 code5 code4 code3 code2 code1 code0 clks vinps vinns pd
+.endc
+.end

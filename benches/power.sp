@@ -1,0 +1,27 @@
+Whole converter power while converting
+.include benches/converter.inc
+
+* -1 dBFS tone
+VINPS vinps 0 sin(0.6 0.2675 70.75meg 0 0 17)
+VINNS vinns 0 sin(0.6 -0.2675 70.75meg 0 0 17)
+RINP vinps vinp 50
+RINN vinns vinn 50
+VPDS pds 0 0
+RPD pds pd 1k
+
+.control
+set num_threads=1
+save i(vdds) i(vddhs) vdd vddh
+tran 0.2n 395n
+
+* average over four whole frames after the first two
+meas tran pvdd avg par('-i(vdds)*v(vdds)') from=140.675n to=390.675n
+meas tran pvddh avg par('-i(vddhs)*v(vddhs)') from=140.675n to=390.675n
+let analog_mw = (pvdd + pvddh) * 1e3
+let vdd_mw = pvdd * 1e3
+let vddh_mw = pvddh * 1e3
+echo "analog_mw = $&analog_mw"
+echo "vdd_mw = $&vdd_mw"
+echo "vddh_mw = $&vddh_mw"
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Cedfold measurement code."""

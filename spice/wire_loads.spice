@@ -1,0 +1,29 @@
+* Estimated wire loads
+
+* Inter-block nets of the schematic, before layout. Each uses the kit's
+* cparasitic element so that its value follows the cap corner.
+
+* top plate, sampsw to array to comparator
+.subckt wire_top NET VSS
+XC NET VSS cparasitic c=3f
+.ends wire_top
+
+* switch gate, clkgen to both sides of sampsw
+.subckt wire_gate NET VSS
+XC NET VSS cparasitic c=6f
+.ends wire_gate
+
+* bottom plate bus, cdac_switch to array
+.subckt wire_bottom NET VSS
+XC NET VSS cparasitic c=2f
+.ends wire_bottom
+
+* comparator decisions to cdac_switch
+.subckt wire_decision NET VSS
+XC NET VSS cparasitic c=5f
+.ends wire_decision
+
+* reference and common-mode lines along the switch row
+.subckt wire_reference NET VSS
+XC NET VSS cparasitic c=10f
+.ends wire_reference
