@@ -1,4 +1,9 @@
 * Converter testbench fixture
+
+* Keep the usual truncation tolerance. ngspice cuts it to 1 when XSPICE
+* elements are present, which nearly doubled the timepoints of a converter run.
+.option xtrtol=7
+
 .include spice/wire_loads.spice
 .include spice/adc_core.spice
 .include benches/sequencer.inc

@@ -1,15 +1,12 @@
 * CDAC bottom-plate switches
 
 * Group decision latch
-* Set pulls QB low through EN and the raw decision, or through the second
-* stack, and reset pulls QB high through RSTB. Only the QB keeper is weak, so
-* Q is driven at full strength.
-.subckt cdac_latch EN DEC EN2 DEC2 RSTB Q VDD VSS wpo=1u wno=0.5u
-* set stacks, each wins over the keeper
+* Set pulls QB low through EN and the raw decision, reset pulls QB high
+* through RSTB. Only the QB keeper is weak, so Q is driven at full strength.
+.subckt cdac_latch EN DEC RSTB Q VDD VSS wpo=1u wno=0.5u
+* set stack, wins over the keeper
 XMS1 QB EN S VSS sg13_lv_nmos w=0.6u l=0.13u
 XMS2 S DEC VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-XMS3 QB EN2 S2 VSS sg13_lv_nmos w=0.6u l=0.13u
-XMS4 S2 DEC2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 * reset, wins over the keeper
 XMR QB RSTB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 * weak keeper
@@ -23,13 +20,10 @@ XMON Q QB VSS VSS sg13_lv_nmos w={wno} l=0.13u
 * Binary group, both sides
 * SP set: P side to VSS, N side to VREF. SN set: the reverse. Neither: both at
 * VCM, unless HOLD is high (the gain group while tracking).
-* A comparison left unresolved sets neither, and the comparator then reports a
-* 0 bit. SN is set when the next group's enable (NEXT) rises with SP unset, so
-* that the DAC always agrees with the recorded bit.
-.subckt cdac_group EN NEXT DECRP DECRN RSTB HOLD BP BN VREF VCM VDD VSS
+.subckt cdac_group EN DECRP DECRN RSTB HOLD BP BN VREF VCM VDD VSS
 + wss=0.5u wcm=0.5u wref=0.5u wpo=0.6u wno=0.3u
-XLP EN DECRP VSS VSS RSTB SP VDD VSS cdac_latch wpo={wpo} wno={wno}
-XLN EN DECRN NEXT SPB RSTB SN VDD VSS cdac_latch wpo={wpo} wno={wno}
+XLP EN DECRP RSTB SP VDD VSS cdac_latch wpo={wpo} wno={wno}
+XLN EN DECRN RSTB SN VDD VSS cdac_latch wpo={wpo} wno={wno}
 
 * inverted decisions for the VREF PMOS gates
 XIPP SPB SP VDD VDD sg13_lv_pmos w=0.6u l=0.13u
@@ -62,8 +56,8 @@ XNCM BN CM VCM VSS sg13_lv_nmos w={wcm} l=0.3u
 * Termination group
 * Only the higher side's unit moves, from VCM to VSS.
 .subckt cdac_term EN DECRP DECRN RSTB BP BN VCM VDD VSS
-XLP EN DECRP VSS VSS RSTB SP VDD VSS cdac_latch wpo=0.6u wno=0.3u
-XLN EN DECRN VSS VSS RSTB SN VDD VSS cdac_latch wpo=0.6u wno=0.3u
+XLP EN DECRP RSTB SP VDD VSS cdac_latch wpo=0.6u wno=0.3u
+XLN EN DECRN RSTB SN VDD VSS cdac_latch wpo=0.6u wno=0.3u
 
 * VCM enables
 XIPP SPB SP VDD VDD sg13_lv_pmos w=0.6u l=0.13u
@@ -85,26 +79,21 @@ XNCM BN SNB VCM VSS sg13_lv_nmos w=0.5u l=0.3u
 XRP RSTB RST VDD VDD sg13_lv_pmos w=2u l=0.13u
 XRN RSTB RST VSS VSS sg13_lv_nmos w=1u l=0.13u
 
-* gain group hold input gate, two stages so HOLD follows SMP
-XSP1 SMPB SMP VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XSN1 SMPB SMP VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XSP2 HOLD SMPB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XSN2 HOLD SMPB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-
 * groups of 32 16 8 4 2 1 units; switch widths scale with the group down to 0.5 um
 * 32 units: 8 um VREF gate for about 3 kohm at ss_cold, settling tau near 0.2 ns
-XG6 EN6 EN5 DECRP DECRN RSTB VSS BP6 BN6 VREF VCM VDD VSS cdac_group
+XG6 EN6 DECRP DECRN RSTB VSS BP6 BN6 VREF VCM VDD VSS cdac_group
 + wss=2u wcm=2u wref=8u wpo=3u wno=1.5u
-XG5 EN5 EN4 DECRP DECRN RSTB VSS BP5 BN5 VREF VCM VDD VSS cdac_group
+XG5 EN5 DECRP DECRN RSTB VSS BP5 BN5 VREF VCM VDD VSS cdac_group
 + wss=1u wcm=1u wref=4u wpo=1.6u wno=0.8u
-* 8 units, the gain group
-XG4 EN4 EN3 DECRP DECRN RSTB HOLD BP4 BN4 VREF VCM VDD VSS cdac_group
-+ wss=0.5u wcm=1u wref=2u wpo=1u wno=0.5u
-XG3 EN3 EN2 DECRP DECRN RSTB VSS BP3 BN3 VREF VCM VDD VSS cdac_group
+* 8 units, the gain group, whose VCM NOR takes SMP as its input gate
+* VCM switch of 2 um: the return from the input to VCM settles within 0.3 ns at ss_cold
+XG4 EN4 DECRP DECRN RSTB SMP BP4 BN4 VREF VCM VDD VSS cdac_group
++ wss=0.5u wcm=2u wref=2u wpo=1u wno=0.5u
+XG3 EN3 DECRP DECRN RSTB VSS BP3 BN3 VREF VCM VDD VSS cdac_group
 + wss=0.5u wcm=0.5u wref=1u wpo=0.6u wno=0.3u
-XG2 EN2 EN1 DECRP DECRN RSTB VSS BP2 BN2 VREF VCM VDD VSS cdac_group
+XG2 EN2 DECRP DECRN RSTB VSS BP2 BN2 VREF VCM VDD VSS cdac_group
 + wss=0.5u wcm=0.5u wref=0.5u wpo=0.6u wno=0.3u
-XG1 EN1 EN0 DECRP DECRN RSTB VSS BP1 BN1 VREF VCM VDD VSS cdac_group
+XG1 EN1 DECRP DECRN RSTB VSS BP1 BN1 VREF VCM VDD VSS cdac_group
 + wss=0.5u wcm=0.5u wref=0.5u wpo=0.6u wno=0.3u
 XG0 EN0 DECRP DECRN RSTB BP0 BN0 VCM VDD VSS cdac_term
 .ends cdac_switch

@@ -1,0 +1,17 @@
+* Sampling switches
+
+.subckt sampsw VINP VINN TOPP TOPN GBP GBN CKN CKP VDDH VSS
+
+* top-plate switches, P side
+XTNP VINP CKN TOPP VSS sg13_hv_nmos w=12u l=0.6u ng=4 $ Ron under 300 ohm at ss_cold and 0.9 V
+XTPP VINP CKP TOPP VDDH sg13_hv_pmos w=20u l=0.5u ng=4 $ off-state gate coupling equal to the NMOS, 20 to 12 um
+
+* top-plate switches, N side
+XTNN VINN CKN TOPN VSS sg13_hv_nmos w=12u l=0.6u ng=4 $ Ron under 300 ohm at ss_cold and 0.9 V
+XTPN VINN CKP TOPN VDDH sg13_hv_pmos w=20u l=0.5u ng=4 $ off-state gate coupling equal to the NMOS, 20 to 12 um
+
+* gain-group bottom plates
+XGNP VINP CKN GBP VSS sg13_hv_nmos w=2u l=0.6u $ eight units settle within a few ps
+XGNN VINN CKN GBN VSS sg13_hv_nmos w=2u l=0.6u $ eight units settle within a few ps
+
+.ends sampsw
