@@ -32,7 +32,8 @@ check: test signoff
 # converter at tt and its spectrum
 spectrum: logic
 	signoff sim $(CONFIG) convert --corner tt
-	$(PYTHON) -m cedfold.plots spectrum $(CONVERT_RUN)/codes.txt doc/convert_spectrum_tt.png
+	$(PYTHON) -m cedfold.plots spectrum $(CONVERT_RUN)/codes.txt doc/convert_spectrum_tt.png \
+		"signoff sim $(CONFIG) convert --corner tt, schematic"
 
 clean:
 	rm -rf build

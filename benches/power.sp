@@ -11,12 +11,14 @@ RPD pds pd 1k
 
 .control
 set num_threads=1
-save i(vdds) i(vddhs) vdd vddh
+save i(vdds) i(vddhs) vdds vddhs
 tran 0.2n 395n
 
 * average over four whole frames after the first two
-meas tran pvdd avg par('-i(vdds)*v(vdds)') from=140.675n to=390.675n
-meas tran pvddh avg par('-i(vddhs)*v(vddhs)') from=140.675n to=390.675n
+let pvdd_t = -i(vdds) * v(vdds)
+let pvddh_t = -i(vddhs) * v(vddhs)
+meas tran pvdd avg pvdd_t from=140.675n to=390.675n
+meas tran pvddh avg pvddh_t from=140.675n to=390.675n
 let analog_mw = (pvdd + pvddh) * 1e3
 let vdd_mw = pvdd * 1e3
 let vddh_mw = pvddh * 1e3

@@ -40,12 +40,13 @@ def plot_spectrum(table_path, image_path, vdd=1.2, label=None):
 
 
 def main(arguments):
-    if len(arguments) != 3 or arguments[0] != "spectrum":
-        print("usage: python3 -m cedfold.plots spectrum TABLE IMAGE", file=sys.stderr)
+    if len(arguments) not in (3, 4) or arguments[0] != "spectrum":
+        print("usage: python3 -m cedfold.plots spectrum TABLE IMAGE [RUN]", file=sys.stderr)
         return 2
     try:
         table = pathlib.Path(arguments[1])
-        sndr = plot_spectrum(table, arguments[2], label=f"from {table}")
+        run = arguments[3] if len(arguments) == 4 else str(table)
+        sndr = plot_spectrum(table, arguments[2], label=f"From {run}.")
     except MeasurementError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

@@ -113,3 +113,46 @@ def test_post_fails_on_a_missing_table(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     assert post.main(["thd"]) == 1
     assert capsys.readouterr().out == ""
+
+
+def converter_record(levels, codes_out, tbit=1 / 192e6, step=50e-12):
+    """A converter run: one level a frame, its code flagged 9.5 periods after the sampling edge."""
+    frame = 12 * tbit
+    first = 3 * tbit
+    length = first + (len(levels) + 1) * frame
+    time = np.arange(0, length, step)
+    clks = np.where(((time - first) % frame) < frame / 2, 0.0, VDD)
+    clks[time < first] = VDD
+    vin = np.full_like(time, levels[0])
+    for index, level in enumerate(levels):
+        vin[time >= first + (index - 1) * frame + 2 * tbit] = level
+    changes = [(first + index * frame + 9 * tbit, code) for index, code in enumerate(codes_out)]
+    table = strobe_record(changes, [edge + tbit / 2 for edge, _ in changes], tbit=tbit, step=step, length=length)
+    table["time"] = time
+    table["clks"] = clks
+    table["vinps"] = 0.6 + vin / 2
+    table["vinns"] = 0.6 - vin / 2
+    return table
+
+
+LEVELS = list(-0.6 + (np.arange(16) + 0.5) * 1.2 / 16) + [-0.6 + 2.5 * codes.LSB, 0.6 - 2.5 * codes.LSB]
+
+
+def test_dc_levels_of_an_ideal_converter():
+    ideal = [int(np.floor((level + 0.6) / codes.LSB + 1e-9)) for level in LEVELS]
+    result = post.dc_levels(converter_record(LEVELS, ideal), VDD)
+    assert result["max_err_lsb"] < 0.6
+    assert result["end_err_lsb"] < 0.6
+    assert result["gain_err_pct"] == pytest.approx(0.0, abs=0.5)
+
+
+def test_dc_levels_show_a_clipped_top_end():
+    clipped = [min(int(np.floor((level + 0.6) / codes.LSB + 1e-9)), int(np.floor((0.577 + 0.6) / codes.LSB))) for level in LEVELS]
+    result = post.dc_levels(converter_record(LEVELS, clipped), VDD)
+    assert result["end_err_lsb"] > 2
+
+
+def test_dc_levels_need_all_sixteen_levels():
+    ideal = [int(np.floor((level + 0.6) / codes.LSB + 1e-9)) for level in LEVELS]
+    with pytest.raises(MeasurementError):
+        post.dc_levels(converter_record(LEVELS[2:], ideal[2:]), VDD)

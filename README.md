@@ -30,7 +30,34 @@ One LSB is 4.6875 mV differential. After PD is released, VALID is withheld for f
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one run of `signoff run signoff/cedfold.toml` on the circuits of commit 7107a39, on the schematic netlists with estimated wire loads (no block is laid out yet), at the corners tt (tt, 1.20 V, 3.3 V, 27 C), ss_cold (ss, 1.08 V, 3.0 V, -40 C, passives wcs), ff_hot (ff, 1.32 V, 3.6 V, 125 C, passives bcs), sf_hot (sf, 1.08 V, 3.0 V, 125 C) and fs_cold (fs, 1.08 V, 3.0 V, -40 C). The run ended SIGNOFF OPEN, with 17 of 24 rows met and the other 7 listed in `signoff/pending`.
+
+| Row | Limit | Worst figure | Where | Source | Status |
+|---|---|---|---|---|---|
+| SNDR, whole converter, 70.75 MHz at -1 dBFS, 64 codes | at least 44 dB | 48.7 dB | tt | schematic | met |
+| Held-sample THD, 70.75 MHz at -1 dBFS | at most -56 dBc | -68.8 dBc | fs_cold | schematic (extracted required) | met on the schematic |
+| NMOS-to-PMOS turn-off skew | at most 20 ps | 8.3 ps | ss_cold | schematic (extracted required) | met on the schematic |
+| Skew over 20 mismatch seeds | at most 20 ps | 5.2 ps | tt | schematic | met on the schematic |
+| Sixteen DC levels after gain and offset removal | at most 1.5 LSB | 0.69 LSB | ss_cold | schematic | met |
+| DC levels over 20 mismatch seeds | at most 1.5 LSB | 0.63 LSB | tt | schematic | met |
+| Levels 2.5 LSB inside each end of full scale | at most 1.5 LSB | 0.60 LSB | ss_cold | schematic | met |
+| Wake-up to the first valid code within 2 LSB | at most 1 us | 0.34 us | ss_cold | schematic | met |
+| Error of the first valid code after wake-up | at most 2 LSB | 0 LSB | every corner | schematic | met |
+| Power-down current, VDD and VDDH | at most 5 uA | 1.02 uA | ff_hot | schematic | met |
+| VREF pin current in power-down | at most 2 uA | 1.38 uA | ff_hot | schematic | met |
+| Common-mode buffer phase margin | at least 60 deg | 79.6 deg | fs_cold | schematic | met |
+| Buffer input pair and tail saturation margin | at least 0 mV | 136 mV | ff_hot | schematic | met |
+| CDAC capacitance of one side | at most 300 fF | 262 fF | tt | schematic | met |
+| Residue of the 32-unit step at the next clock edge | at most 0.25 LSB | 0.006 LSB | ff_hot | schematic | met |
+| Sequencer testbench failures, unknown outputs after reset | 0 | 0, 0 | one run | logic simulation | met |
+| Total power at tt | at most 1.0 mW | 0.298 mW analog alone | tt | schematic | open, the routed sequencer's power is missing |
+| SNDR at 70.97 MHz over 4096 points, also over 20 seeds | at least 44 dB | | | model | open, the model is not built |
+| Model against transistor THD | within 3 dB | | | model | open, the model is not built |
+| Setup and hold slack, routing violations of the sequencer | at least 0 ns, 0 | | | routed design | open, the flow is not built |
+
+The stretch row for THD (at most -62 dBc) is met on the schematic at every corner. The hv devices see up to 3.99 V across gate and source at ff_hot, above the kit's 3.3 V rating, because the level shifter's nodes undershoot VSS.
+
+![Spectrum of 64 codes at tt](doc/convert_spectrum_tt.png)
 
 ## Use
 

@@ -16,6 +16,23 @@ Each failure met while designing is kept here with its cause and fix, block by b
 | CKP rose in 107 to 112 ps at sf_hot after the PMOS switches grew from 4 to 20 um. | More gate load on CKP. | The CKP driver (72 um), the inner cross pair's pull-down (20 um) and the second CKN driver (36 um) were upsized and the first CKP pull-down retuned to 5 um. |
 | A planted fault that left out the inner cross pair moved skew to only 9.9 ps at tt, inside the limit. | The outer pair and the chain lengths alone keep the edges close at tt. | The planted fault is a CKP driver sized like the CKN driver, which gives 27.1 ps at tt. |
 
+### Held-sample distortion
+
+| Failure | Cause | Fix |
+|---|---|---|
+| `thd` read -50.4 dBc at ss_cold against -56 dBc, with -71 to -77 dBc at the other corners. | At ss_cold the gain group returned from the input to VCM between 2.4 and 2.9 ns after the sampling edge, so the read at 2.6 ns caught it half-way (-73.8 dBc at 1.0 ns, -67.4 dBc at 4.0 ns). SMP fell 963 ps after CKN because the hv PMOS of the CKN sense inverter pulls up with only VDD of gate drive. | The sense PMOS grew from 1 to 8 um (SMP now falls 506 ps after CKN at ss_cold, and skew fell to 8.3 ps), SMP drives the gain group's VCM NOR directly instead of through two inverters, and its VCM switch grew from 1 to 2 um. `thd` then read -71.5 dBc at ss_cold and -71.8 dBc at tt. |
+
+### Comparator and buffer
+
+| Failure | Cause | Fix |
+|---|---|---|
+| An SR latch on the StrongARM outputs gave about 3 mV of hysteresis. | The latch loaded the two outputs unequally, according to its state. | The NOR latch is set from the buffered raw outputs DECRP and DECRN. |
+| `.noise` with the clock high gave 4.1 mV. | At that DC point the input pair sits in triode, with its drains at 32 mV and a gain of -18 dB. | The noise bench holds a copy of the comparator in its integration phase with inductors (pair drains at 0.8 VDD). |
+| The idle current at ss_cold read 237 nA. | The SR latch started metastable and resolved slowly when cold, and averaging sampled current left nA errors from clock-edge spikes. | An `.ic` sets the start state, and the bench integrates the VDD current on 100 fF. |
+| The inductors of the noise bench stalled the first timepoint at ss_cold. | 1 MH in the transient. | They are 1 nH in the transient and 1 MH for `.noise`. |
+| The buffer's phase margin from H/(1 - H) read 89.7 degrees against 79.9. | The two inputs' paths differ through the load mirror's pole and zero. | `cmbuf_loop` breaks the loop at the feedback resistor. |
+| Buffer devices of 20 to 40 um on one finger carried a tail of 0.56 uA, and the tail ran 33% low at ss_cold with L of 1 um. | One finger exceeds the model's 10 um width range. | Wide devices use fingers, and the tail and its PMOS diode use L of 2 um. |
+
 ### CDAC switches
 
 | Failure | Cause | Fix |
@@ -56,6 +73,14 @@ Ron meets 300 ohm at ss_cold. At sf_hot it reaches 397 ohm at 0.9 V, which the h
 
 `dac_settle`: the residue of the 32-unit step 3.4 ns after the decision is 0.0043 LSB at ss_cold and 0.0049 LSB at sf_hot, and the bottom plate crosses half its step 0.33 ns (ss_cold) and 0.27 ns (sf_hot) after the decision.
 
+### Comparator
+
+`comparator` decides 2.3 mV at 0.50 V common mode in 1.09 ns at ss_cold (0.49 ns at tt, 0.72 ns at ss and 125 C). At 0.45 V common mode it takes 1.69 ns at ss_cold. The top plates sit at 0.51 V at ss_cold after the hold (`thd` prints a common-mode step of -94 mV there and -119 mV at tt). Over 20 seeds at tt the offset has a sigma of 3.1 mV, untrimmed. The noise estimate from `.noise`, integrated up to 1/(2 tint), is 318 uV at tt, 225 uV at ss_cold, 447 uV at ff_hot and 420 uV at sf_hot. Its gate capacitance is 8.5 fF a side in reset.
+
+### Leakage in power-down (R9)
+
+`pd_current` at ff_hot with both clocks running reads 1.06 uA (1.057 uA on VDD, 0.005 uA on VDDH) and 1.38 uA from VREF. Of the VDD current, the comparator takes 202 nA and the buffer 83 nA in their own benches at ff_hot. The rest (about 0.78 uA) is the clock generator's lv gates and the DAC switch latches together, not separated by a run.
+
 ### Simulation rate of the whole converter (R4)
 
 A 0.2 us run of `dc_levels` at tt, alone on one core, with reltol=1e-4 and Gear integration:
@@ -68,4 +93,8 @@ A 0.2 us run of `dc_levels` at tt, alone on one core, with reltol=1e-4 and Gear 
 | `xtrtol=7`, trapezoidal | 4,900 | 32 s | 2.6 |
 | `xtrtol=7`, reltol=1e-3 | 3,098 | 20 s | 1.6 |
 
-The benches keep Gear and reltol=1e-4, which the kit's MOS models need to avoid 'timestep too small', and set `xtrtol=7`. These runs used a stand-in buffer in a scratch copy, not the `cmbuf` that the design holds.
+The benches keep Gear and reltol=1e-4, which the kit's MOS models need to avoid 'timestep too small', and set `xtrtol=7`. These runs used a stand-in buffer in a scratch copy, not the `cmbuf` that the design holds. With the design's blocks, `convert` at tt (4.33 us) took 994 s and `dc_levels` at ss_cold (1.39 us) 297 s, 3.8 and 3.6 CPU minutes per simulated us, with four to five runs sharing the machine.
+
+### Power while converting
+
+`power` at tt reads 0.298 mW from the transistors: 0.047 mW on VDD and 0.251 mW on VDDH. The clock generator and switch gates on VDDH take 100 uW more than their 150 uW budget, mostly in the wide CKP and CKN drivers that keep the gate edges under 100 ps. With the sequencer's budget of 500 uW the total would be about 0.8 mW against 1.0 mW, but the routed design's power report does not exist yet, so the row stays open.
