@@ -138,8 +138,13 @@ def converter_record(levels, codes_out, tbit=1 / 192e6, step=50e-12):
 LEVELS = list(-0.6 + (np.arange(16) + 0.5) * 1.2 / 16) + [-0.6 + 2.5 * codes.LSB, 0.6 - 2.5 * codes.LSB]
 
 
+def ideal_codes(levels, top=255):
+    """An ideal converter's codes, clipped at top; the small offset keeps exact transitions from rounding down."""
+    return [min(int(np.floor((level + 0.6) / codes.LSB + 1e-9)), top) for level in levels]
+
+
 def test_dc_levels_of_an_ideal_converter():
-    ideal = [int(np.floor((level + 0.6) / codes.LSB + 1e-9)) for level in LEVELS]
+    ideal = ideal_codes(LEVELS)
     result = post.dc_levels(converter_record(LEVELS, ideal), VDD)
     assert result["max_err_lsb"] < 0.6
     assert result["end_err_lsb"] < 0.6
@@ -147,12 +152,12 @@ def test_dc_levels_of_an_ideal_converter():
 
 
 def test_dc_levels_show_a_clipped_top_end():
-    clipped = [min(int(np.floor((level + 0.6) / codes.LSB + 1e-9)), int(np.floor((0.577 + 0.6) / codes.LSB))) for level in LEVELS]
+    clipped = ideal_codes(LEVELS, top=int(np.floor((0.577 + 0.6) / codes.LSB)))
     result = post.dc_levels(converter_record(LEVELS, clipped), VDD)
     assert result["end_err_lsb"] > 2
 
 
 def test_dc_levels_need_all_sixteen_levels():
-    ideal = [int(np.floor((level + 0.6) / codes.LSB + 1e-9)) for level in LEVELS]
+    ideal = ideal_codes(LEVELS)
     with pytest.raises(MeasurementError):
         post.dc_levels(converter_record(LEVELS[2:], ideal[2:]), VDD)
