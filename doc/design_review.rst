@@ -122,7 +122,10 @@ are the reviewers' hand estimates, not simulations.
      - breaks power-down
      - The divider's PD switch opens it.
      - ``pd_current`` prints the VREF pin current (row ``pd_vref_current``,
-       at most 0.1 uA, at every corner).
+       at most 2 uA, at every corner). The bound is 2 uA rather than the
+       0.1 uA first proposed, because the VREF switches' NMOS leak 1.38 uA at
+       ff_hot with the bottom plates at VSS. A divider left connected draws
+       5 uA and still fails the row.
    * - C1
      - Proposed fix for S1: the comparator's SR latch clears at each
        evaluation and an unset group moves in the 0 direction when the next
