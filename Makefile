@@ -10,7 +10,7 @@ CONVERT_RUN = build/signoff/cedfold.sim.convert/spec/convert/tt
 # environment goes first.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all python logic test signoff check spectrum netlists clean
+.PHONY: all python logic test signoff check spectrum crossings netlists clean
 
 all: logic
 
@@ -51,6 +51,10 @@ spectrum: python logic
 	signoff sim $(CONFIG) convert --corner tt
 	$(PYTHON) -m cedfold.plots spectrum $(CONVERT_RUN)/codes.txt doc/convert_spectrum_tt.png \
 		"signoff sim $(CONFIG) convert --corner tt, schematic"
+
+# shortest bench of each block at the crossings of the ranges, outside CI
+crossings: python
+	signoff run crossings/crossings.toml
 
 clean:
 	rm -rf build

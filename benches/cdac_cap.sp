@@ -1,4 +1,4 @@
-CDAC and top-plate parasitic capacitance
+CDAC and top-plate capacitance
 .include spice/wire_loads.spice
 
 * supplies, the switches holding and the comparator idle
@@ -12,20 +12,27 @@ VCMPEN cmpen 0 0
 VIN vin 0 0.6
 VBOTTOM bottom 0 0.3
 
-* array alone: Ct of one side, and Cx of the gain group with the others shorted out
-IACT 0 tt dc 0 ac 1
-RDCT tt vin 1g
-XARRT tt vin bottom bottom bottom bottom bottom bottom bottom bottom bottom bottom bottom bottom bottom bottom 0 cdac_array
-IACX 0 tx dc 0 ac 1
-RDCX tx vin 1g
-XARRX tx tx tx tx bottom tx tx tx tx tx tx tx tx tx tx tx 0 cdac_array
+* 1 V of AC on TOPP, TOPN held, each bottom-plate bus through its own ammeter
+VTOPP tp 0 dc 0.6 ac 1
+VTOPN tn 0 0.6
+VMP6 bp6 bottom 0
+VMP5 bp5 bottom 0
+VMP4 bp4 bottom 0
+VMP3 bp3 bottom 0
+VMP2 bp2 bottom 0
+VMP1 bp1 bottom 0
+VMP0 bp0 bottom 0
+VMN6 bn6 bottom 0
+VMN5 bn5 bottom 0
+VMN4 bn4 bottom 0
+VMN3 bn3 bottom 0
+VMN2 bn2 bottom 0
+VMN1 bn1 bottom 0
+VMN0 bn0 bottom 0
+XCORE vin vin clks trk pd tp tn bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn6 bn5 bn4 bn3 bn2 bn1 bn0 smp vdd vddh 0
++ sampling_core
 
-* parasitic of one top plate: switch, gain-group switch, comparator input and wire
-IACP 0 tp dc 0 ac 1
-RDCP tp vin 1g
-RDCN tn vin 1g
-XCLK clks trk pd ckn ckp smp vdd vddh 0 clkgen
-XSW vin vin tp tn bottom bottom ckn ckp vddh 0 sampsw
+* the rest of the top plate: comparator input and the wire beyond the core
 XCMP tp tn clkb cmpen pd decp decn decrp decrn vdd 0 comparator
 XWTP tp 0 wire_top
 XWTN tn 0 wire_top
@@ -34,9 +41,43 @@ XWTN tn 0 wire_top
 set num_threads=1
 ac lin 1 1meg 1meg
 let omega = 2 * pi * 1e6
-let ct = real(1 / (omega * mag(v(tt))))
-let cx = real(1 / (omega * mag(v(tx))))
-let cp = real(1 / (omega * mag(v(tp))))
+
+* each group's capacitance to TOPP, and the total on TOPP
+let ct = 0
+let cx = 0
+let worst = 0
+let units = 32
+foreach g 6 5 4 3 2 1 0
+  let cg = real(i(vmp$g) / (j(1) * omega))
+  let cg = abs(cg)
+  let cg_ff = cg * 1e15
+  echo "c$g""_ff = $&cg_ff"
+  let ct = ct + cg
+  if $g = 4
+    let cx = cx + cg
+  end
+  if $g = 2
+    let cx = cx + cg
+  end
+  let c$g = cg
+end
+let ctotal = abs(real(i(vtopp) / (j(1) * omega)))
+let cp = ctotal - ct
+
+* group weights against the unit of the whole side, 4 LSB a unit
+let unit = ct / 64
+foreach pair 6,32 5,16 4,8 3,4 2,2 1,1 0,1
+  set group = "$pair"
+end
+let e6 = abs(c6 / unit - 32) * 4
+let e5 = abs(c5 / unit - 16) * 4
+let e4 = abs(c4 / unit - 8) * 4
+let e3 = abs(c3 / unit - 4) * 4
+let e2 = abs(c2 / unit - 2) * 4
+let e1 = abs(c1 / unit - 1) * 4
+let e0 = abs(c0 / unit - 1) * 4
+let weight_err_lsb = max(max(max(e6, e5), max(e4, e3)), max(max(e2, e1), e0))
+
 let side_ff = ct * 1e15
 let cx_ff = cx * 1e15
 let cp_ff = cp * 1e15
@@ -47,5 +88,6 @@ echo "cx_ff = $&cx_ff"
 echo "cp_ff = $&cp_ff"
 echo "atten = $&atten"
 echo "reach_v = $&reach_v"
+echo "weight_err_lsb = $&weight_err_lsb"
 .endc
 .end

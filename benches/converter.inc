@@ -35,8 +35,8 @@ RCLKS clkss clks 50
 
 * converter and its sequencer
 XCORE vinp vinn vref ibias clks clkb pd en6 en5 en4 en3 en2 en1 en0 rst cmpen trk decp decn
-+ vdd vddh 0 adc_core
-XSEQ clkb clks pd decp en6 en5 en4 en3 en2 en1 en0 rst cmpen trk
++ state6 state5 state4 state3 state2 state1 state0 vdd vddh 0 adc_core
+XSEQ clkb clks pd decp state6 state5 state4 state3 state2 state1 state0 en6 en5 en4 en3 en2 en1 en0 rst cmpen trk
 + code7 code6 code5 code4 code3 code2 code1 code0 valid sequencer
 
 * output loads

@@ -27,7 +27,7 @@ VDEC decrp 0 pwl(0 0 3.5n 0 3.58n {vdd} 4.5n {vdd} 4.58n 0)
 VDECN decrn 0 0
 
 XDAC bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn6 bn5 bn4 bn3 bn2 bn1 bn0
-+ decrp decrn en6 0 0 0 0 0 0 rst smp vref vcmi vdd 0 cdac_switch
++ decrp decrn en6 0 0 0 0 0 0 rst smp vref vcmi state6 state5 state4 state3 state2 state1 state0 vdd 0 cdac_switch
 XARR topp topn bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn6 bn5 bn4 bn3 bn2 bn1 bn0 0 cdac_array
 XW6 bp6 0 wire_bottom
 XW5 bn6 0 wire_bottom

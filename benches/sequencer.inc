@@ -1,16 +1,18 @@
 * Sequencer as a d_cosim model
 
-.subckt sequencer CLKB CLKS PD DECP EN6 EN5 EN4 EN3 EN2 EN1 EN0 RST CMPEN TRK
+.subckt sequencer CLKB CLKS PD DECP STATE6 STATE5 STATE4 STATE3 STATE2 STATE1 STATE0
++ EN6 EN5 EN4 EN3 EN2 EN1 EN0 RST CMPEN TRK
 + CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 VALID
 
 * Input bridges
-Ainputs [DECP PD CLKS CLKB] [decp_d pd_d clks_d clkb_d] input_bridge
+Ainputs [STATE6 STATE5 STATE4 STATE3 STATE2 STATE1 STATE0 DECP PD CLKS CLKB]
++ [state6_d state5_d state4_d state3_d state2_d state1_d state0_d decp_d pd_d clks_d clkb_d] input_bridge
 .model input_bridge adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 
 * Logic
-* Each vector's first node is its top bit, so the inputs run from decp down to clkb
-* and the outputs from valid down to en[0].
-Alogic [decp_d pd_d clks_d clkb_d]
+* Each vector's first node is its top bit, so the inputs run from state[6] down to
+* clkb and the outputs from valid down to en[0].
+Alogic [state6_d state5_d state4_d state3_d state2_d state1_d state0_d decp_d pd_d clks_d clkb_d]
 + [valid_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d trk_d cmpen_d
 + rst_n_d en6_d en5_d en4_d en3_d en2_d en1_d en0_d] logic_model
 .model logic_model d_cosim (simulation="$ROOT/build/sar_cosim.so" delay=1p)

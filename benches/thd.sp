@@ -38,7 +38,7 @@ VTRK trk 0 pulse(0 {vdd} 0.9n 80p 80p {4*tbit-80p} {tframe})
 VEN en 0 0
 
 XCORE vinp vinn vref ibias clks clkb pd en en en en en en en rst cmpen trk decp decn
-+ vdd vddh 0 adc_core
++ state6 state5 state4 state3 state2 state1 state0 vdd vddh 0 adc_core
 CDP decp 0 10f
 CDN decn 0 10f
 

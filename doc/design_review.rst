@@ -6,7 +6,14 @@ and who worked concrete cases through it by hand. A second reading of the plan
 added the cases S1 to S3. Each case below held for the plan as it stood, and
 the plan or the design was changed where it did. The cases C1 to C3 came from
 a review of a proposed fix for S1, and were shown in scratch simulations of
-the block netlists at ss_cold. Figures in the failing cases
+the block netlists at ss_cold. The cases D1 to D5 came from the review of the
+fix that was built (a mutual-exclusion element in each group, below), which
+worked the listed cases by hand and in scratch simulations of
+``cdac_switch`` with the array at ss_cold, tt and ff_hot. The cases G1 to G4
+came from the review of a second change, which adds group 2 to the gain group
+because the drawn array adds about 9.5 fF from each top plate to VSS. That
+review simulated the extracted array and copies of the changed netlists at
+tt, ss_cold and ff_hot. Figures in the failing cases
 are the reviewers' hand estimates, not simulations.
 
 .. list-table::
@@ -103,10 +110,18 @@ are the reviewers' hand estimates, not simulations.
        records the SR latch's stale bit, an error of half the group's weight
        (up to 64 LSB).
      - rare wrong codes
-     - Still open. The fix proposed first was reviewed and withdrawn (cases
-       C1 to C3). A fix must let one latch decide both the recorded bit and
-       the group's move.
-     - The pending item ``unresolved_comparison``.
+     - Each group latches the two requests as before, and a mutual-exclusion
+       element (cross-coupled NAND gates with a metastability filter) grants
+       exactly one side. When the enable falls with neither request set, a
+       force term requests the 0 direction. The grant drives the switches and
+       is the group's STATE output, and the sequencer publishes
+       ``{STATE[6:0], DECP}`` on the edge that ends period 8, a period after
+       the last enable fell and 0.9 ns before RST rises.
+     - ``late_decision`` cuts the group 2 comparison short in ten steps and
+       compares the bottom plates with the code (rows ``late_agreement``,
+       ``late_undecided``, ``late_margin``, ``late_forced_move`` and
+       ``vref_crowbar``, at every corner). The sequencer testbench compares
+       each published code with the group states.
    * - S2
      - SMP taken from the lv side falls before CKN, so the gain group's VCM
        switch closes while its input switch conducts and Cx counts about
@@ -153,3 +168,87 @@ are the reviewers' hand estimates, not simulations.
      - minor
      - Stated here. The termination group has no next enable to move it.
      - The pending item ``unresolved_comparison``.
+   * - D1
+     - Review of the built fix. The plates, STATE and CODE come from the same
+       grant, so the agreement count alone cannot catch a forced move that
+       lands after the next comparison, which would leave the code off by up
+       to the group's step.
+     - erodes a margin
+     - ``late_decision`` also times the forced move of group 2 against the
+       next rising edge.
+     - Row ``late_forced_move`` (at least 0.5 ns).
+   * - D2
+     - A crowbar in a low group draws only 52 uA, below the 0.14 mA peak of
+       a normal 32-unit step, so the peak VREF current cannot show it.
+     - minor
+     - The bench also takes the largest VREF current in the 1 ns before RST,
+       when every group holds and only the buffer's 5 uA divider draws.
+     - Row ``vref_crowbar`` (at most 10 uA).
+   * - D3
+     - Bisecting the high-phase width never lands within the 1 mV window of
+       DECRP pulse height that leaves RP half set when the force term arrives
+       (case C2).
+     - minor
+     - Not covered by a committed bench. The reviewer's scratch simulation
+       at ss_cold held RP at 0.41 to 0.49 V for about 1 ns, granted GN
+       0.35 ns after the force request, and kept GN when RP later resolved
+       high, with no crowbar.
+     - None committed. Stated here.
+   * - D4
+     - Eight converter runs a corner cost about 4 CPU minutes, against the
+       30-minute aim of the whole CI run.
+     - erodes the 30-minute aim
+     - Each run simulates one frame of 66 ns with a 0.1 ns output step.
+     - The CPU time of ``late_decision``, in the design notes.
+   * - D5
+     - The grant path adds three gates, so the 32-unit bottom plate crosses
+       half its step 0.54 ns after DECRP at ss_cold (0.33 ns before), against
+       the architecture's 0.3 ns target.
+     - erodes a margin
+     - The target is restated as the residue at the next comparison.
+       ``dac_settle`` reads 0.0044 LSB at ss_cold against 0.25 LSB.
+     - Row ``dac_residue``, at every corner.
+
+The same review worked these cases through the fix and found that they held:
+a decision 0.11 ns before the falling edge (C1), a half-set RP (C2, in
+simulation at ss_cold), an unresolved termination comparison (C3, at most
+1 LSB), no decision at all in the 32-unit group's period (GN 0.55 ns after the
+enable fell at ss_cold, in simulation), a decision as the enable falls (cannot
+occur, since DECR is low within 0.3 ns of the falling edge), the first period
+with RST falling as EN6 rises, the reset between frames, power-down in
+mid-frame (the filter held GN under 12 mV at ss_cold and ff_hot, with a thin
+margin), the gain group while SMP is high, and the determinism of the bench
+(``alterparam`` and ``reset`` restart the d_cosim model).
+   * - G1
+     - Group 2's bus couples about 60 fF to its neighbours in the drawn array,
+       so a 0.5 um VCM switch left BP2 at 0.574 V at the 2.6 ns read at
+       ss_cold, an error of 0.75 LSB in the held sample near the input's peak.
+     - may block thd
+     - Group 2's VCM switch is 2 um, as group 4's.
+     - ``thd`` at every corner on the extracted core.
+   * - G2
+     - A 0.5 um input switch left BP2 31.5 mV behind the input at ss_cold
+       just before CKN fell, about 1.6 mV in the held sample.
+     - erodes the THD margin
+     - The group-2 input switches are 2 um, as group 4's.
+     - ``thd`` at every corner on the extracted core.
+   * - G3
+     - ``cdac_cap`` drove whole shorted arrays, so on the extracted array it
+       counted bus-to-bus coupling into Cx (150.9 fF) and left group 2 out.
+     - erodes the reach check
+     - The bench drives TOPP alone and reads each bus's current through its
+       own ammeter, so each group's capacitance, Ct, Cx (groups 4 and 2) and
+       Cp come from one AC run of the core.
+     - ``cdac_cap`` at every corner.
+   * - G4
+     - Group 2 returning to VCM lowers the top plates' common mode at the
+       hold by a further 8.5 mV, to about 0.50 V at ss_cold.
+     - erodes a margin
+     - None. The comparator is specified at 0.50 V common mode.
+     - ``comparator`` at ss_cold; ``dc_levels`` at every corner.
+
+The same review found that the reach with groups 4 and 2 together comes to
+0.615 V at tt, 0.620 V at ss_cold and 0.611 V at ff_hot on the extracted
+array, that group 2's weight is unchanged once it is back at VCM, and that the
+added switch's kT/C (about 15 uV at the top plate), its charge injection
+(wiped by the return to VCM) and power-down hold.

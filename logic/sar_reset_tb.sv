@@ -20,12 +20,14 @@ module sar_reset_tb;
     logic        clkb_running = 1'b0;
     logic        clks_running;
     logic        decp_running;
+    logic [6:0]  state_running;
     logic        pd_running;
     logic [18:0] out_running;
 
     logic        clkb_random = 1'b0;
     logic        clks_random = 1'b1;
     logic        decp_random = 1'b0;
+    logic [6:0]  state_random = '0;
     logic        pd_random = 1'b0;
     logic [18:0] out_random;
 
@@ -34,6 +36,7 @@ module sar_reset_tb;
         .clks  (1'bx),
         .pd    (pd_stopped),
         .decp  (1'bx),
+        .state (7'bx),
         .en    (out_stopped[6:0]),
         .rst   (out_stopped[7]),
         .cmpen (out_stopped[8]),
@@ -47,6 +50,7 @@ module sar_reset_tb;
         .clks  (clks_running),
         .pd    (pd_running),
         .decp  (decp_running),
+        .state (state_running),
         .en    (out_running[6:0]),
         .rst   (out_running[7]),
         .cmpen (out_running[8]),
@@ -60,6 +64,7 @@ module sar_reset_tb;
         .clks  (clks_random),
         .pd    (pd_random),
         .decp  (decp_random),
+        .state (state_random),
         .en    (out_random[6:0]),
         .rst   (out_random[7]),
         .cmpen (out_random[8]),
@@ -140,6 +145,7 @@ module sar_reset_tb;
                     if (pick(6) == 0)
                         clks_random = ~clks_random;
                     decp_random = pick(2);
+                    state_random = pick(128);
                 end
             end
 
@@ -172,6 +178,7 @@ module sar_reset_tb;
             if (clkb_random == 1'b0) begin
                 clks_random = (edge_count / 12) % 2;
                 decp_random = pick(2);
+                state_random = pick(128);
             end
             #1;
             unknown += count_unknown(out_random);

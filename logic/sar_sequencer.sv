@@ -5,6 +5,7 @@ module sar_sequencer (
     input  logic       clks,
     input  logic       pd,
     input  logic       decp,
+    input  logic [6:0] state,
     output logic [6:0] en,
     output logic       rst,
     output logic       cmpen,
@@ -20,7 +21,6 @@ module sar_sequencer (
     logic [1:0] clks_history;
     logic       frame_start;
     logic       last_period;
-    logic [7:1] bits;
     logic [2:0] wake_count;
     logic       publish;
 
@@ -60,16 +60,10 @@ module sar_sequencer (
             trk   <= ~(frame_start | (|en));
         end
 
-    // Record one bit as each period ends
-    always_ff @(negedge clkb or posedge sleep)
-        if (sleep)
-            bits <= '0;
-        else
-            for (int i = 1; i < 8; i++)
-                if (en[i - 1])
-                    bits[i] <= decp;
-
     // Publish the code and count frames since wake-up
+    // The upper seven bits are the group states themselves, read a period
+    // after the last enable fell and before RST clears them, so the code
+    // always matches the DAC. Bit 0 is the termination comparison.
     always_ff @(negedge clkb or posedge sleep)
         if (sleep) begin
             code       <= '0;
@@ -78,7 +72,7 @@ module sar_sequencer (
         end else begin
             publish <= last_period && wake_count == WAKE_FRAMES;
             if (last_period) begin
-                code <= {bits, decp};
+                code <= {state, decp};
                 if (wake_count != WAKE_FRAMES)
                     wake_count <= wake_count + 3'd1;
             end

@@ -25,12 +25,14 @@ module sar_sequencer_tb;
     logic       trk;
     logic [7:0] code;
     logic       valid;
+    wire  [6:0] state;
 
     sar_sequencer dut (
         .clkb  (clkb),
         .clks  (clks),
         .pd    (pd),
         .decp  (decp),
+        .state (state),
         .en    (en),
         .rst   (rst),
         .cmpen (cmpen),
@@ -60,6 +62,9 @@ module sar_sequencer_tb;
     assign #BRIDGE_DELAY en_late = en;
     assign #BRIDGE_DELAY rst_late = rst;
     assign #BRIDGE_DELAY cmpen_late = cmpen;
+
+    // A group that never decided sits in its 0 direction, as cdac_switch forces it
+    assign state = group_set & group_sign;
 
     always @(negedge clks)
         held = vin;
@@ -297,6 +302,20 @@ module sar_sequencer_tb;
     always @(code)
         code_changed = $time;
 
+    // Compare each published code with the group states on its edge
+    int         state_checks = 0;
+    logic [6:0] state_at_fall = '0;
+
+    always @(negedge clkb)
+        state_at_fall = state;
+
+    always @(code)
+        if ($time > 0 && pd === 1'b0 && $time == last_fall) begin
+            state_checks++;
+            if (code[7:1] !== state_at_fall)
+                fail($sformatf("code bits %b differ from the group states %b", code[7:1], state_at_fall));
+        end
+
     always @(posedge valid) begin
         valid_rose = $time;
         valid_rises++;
@@ -441,9 +460,11 @@ module sar_sequencer_tb;
         run_periods(24);
 
         // Confirm that every check ran
-        $display("checks: %0d pattern, %0d one-hot, %0d edge, %0d valid timing, %0d wake, %0d stopped clock",
-                 pattern_checks, onehot_checks, edge_checks, valid_timing_checks, wake_checks, stopped_checks);
-        if (pattern_checks == 0 || onehot_checks == 0 || edge_checks == 0 || valid_timing_checks == 0)
+        $display("checks: %0d pattern, %0d one-hot, %0d edge, %0d valid timing, %0d wake, %0d stopped clock, %0d state",
+                 pattern_checks, onehot_checks, edge_checks, valid_timing_checks, wake_checks, stopped_checks,
+                 state_checks);
+        if (pattern_checks == 0 || onehot_checks == 0 || edge_checks == 0 || valid_timing_checks == 0 ||
+            state_checks == 0)
             fail("a monitor never ran");
         if (wake_checks != releases)
             fail($sformatf("%0d releases but %0d wake-up checks", releases, wake_checks));

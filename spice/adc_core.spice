@@ -1,16 +1,16 @@
 * Cedfold converter core
 
 .subckt adc_core VINP VINN VREF IBIAS CLKS CLKB PD EN6 EN5 EN4 EN3 EN2 EN1 EN0 RST CMPEN TRK
-+ DECP DECN VDD VDDH VSS
++ DECP DECN STATE6 STATE5 STATE4 STATE3 STATE2 STATE1 STATE0 VDD VDDH VSS
 
-* sampling
-XCLK CLKS TRK PD CKN CKP SMP VDD VDDH VSS clkgen
-XSW VINP VINN TOPP TOPN BP4 BN4 CKN CKP VDDH VSS sampsw
+* sampling core: clock generator, switches and unit array, drawn as one cell
+XSC VINP VINN CLKS TRK PD TOPP TOPN BP6 BP5 BP4 BP3 BP2 BP1 BP0 BN6 BN5 BN4 BN3 BN2 BN1 BN0 SMP VDD VDDH VSS
++ sampling_core
 
-* capacitive DAC
-XARR TOPP TOPN BP6 BP5 BP4 BP3 BP2 BP1 BP0 BN6 BN5 BN4 BN3 BN2 BN1 BN0 VSS cdac_array
+* DAC switches
 XDSW BP6 BP5 BP4 BP3 BP2 BP1 BP0 BN6 BN5 BN4 BN3 BN2 BN1 BN0
-+ DECRP DECRN EN6 EN5 EN4 EN3 EN2 EN1 EN0 RST SMP VREF VCM VDD VSS cdac_switch
++ DECRP DECRN EN6 EN5 EN4 EN3 EN2 EN1 EN0 RST SMP VREF VCM STATE6 STATE5 STATE4 STATE3 STATE2 STATE1 STATE0
++ VDD VSS cdac_switch
 
 * decision
 XCMP TOPP TOPN CLKB CMPEN PD DECP DECN DECRP DECRN VDD VSS comparator
@@ -18,11 +18,9 @@ XCMP TOPP TOPN CLKB CMPEN PD DECP DECN DECRP DECRN VDD VSS comparator
 * common mode
 XBUF VREF IBIAS PD VCM VDD VSS cmbuf
 
-* wire loads
+* wire loads outside the sampling core
 XWTP TOPP VSS wire_top
 XWTN TOPN VSS wire_top
-XWGN CKN VSS wire_gate
-XWGP CKP VSS wire_gate
 XWDP DECRP VSS wire_decision
 XWDN DECRN VSS wire_decision
 XWRF VREF VSS wire_reference

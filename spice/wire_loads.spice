@@ -1,11 +1,11 @@
 * Estimated wire loads
 
-* Inter-block nets of the schematic, before layout. Each uses the kit's
+* Inter-block nets outside the drawn sampling core. Each uses the kit's
 * cparasitic element so that its value follows the cap corner.
 
-* top plate, sampsw to array to comparator
+* top plate, from the core's edge to the comparator
 .subckt wire_top NET VSS
-XC NET VSS cparasitic c=3f
+XC NET VSS cparasitic c=2f
 .ends wire_top
 
 * switch gate, clkgen to both sides of sampsw
@@ -13,7 +13,7 @@ XC NET VSS cparasitic c=3f
 XC NET VSS cparasitic c=6f
 .ends wire_gate
 
-* bottom plate bus, cdac_switch to array
+* bottom plate bus, from cdac_switch to the core's edge
 .subckt wire_bottom NET VSS
 XC NET VSS cparasitic c=2f
 .ends wire_bottom

@@ -42,6 +42,15 @@ Each failure met while designing is kept here with its cause and fix, block by b
 | VREF drew 1.38 uA in power-down at ff_hot against a first bound of 0.1 uA. | The VREF switches' NMOS (32 um at L = 0.5 um) leak 32 nA/um at 125 C with 0.6 V across them, since the bottom plates sit at VSS. | PMOS-only VREF switches were tried and left 11 LSB of the 32-unit step unsettled at ss_cold, because the PMOS with its body at VDD barely conducts at 0.6 V. The transmission gates stay. The row `pd_vref_current` is set at 2 uA, which a divider left connected (5 uA) still fails. |
 | The converter's operating point failed. | The held top plates and the MIM units' inner nodes have no DC path. | `rshunt=1e12` in the sign-off options. It discharges a top plate with a time constant near 0.3 s, far longer than a frame. |
 
+### Group decisions (design review S1)
+
+| Failure | Cause | Fix |
+|---|---|---|
+| An unresolved comparison left its group at VCM while the sequencer recorded the SR latch's stale bit. | The group latch and the sequencer sampled the decision at different instants. | Each group grants one side through a mutual-exclusion element, forces the 0 direction when its enable falls with neither request set, and outputs its grant as STATE. The sequencer publishes `{STATE[6:0], DECP}` on the edge that ends period 8. |
+| The 32-unit plate crossed half its step 0.61 ns after DECRP at ss_cold, against 0.33 ns before the arbiter. | Three more gates (the NAND pair, the filter and a driver) between the request latch and the switches. | The request latch outputs, the NAND pair and the filter were doubled to 0.54 ns. `dac_settle` reads a residue of 0.0044 LSB at ss_cold, so the rest was not pursued. |
+| `late_decision` found no decision at full width at ss_cold with a 12 mV residue. | Its first frame started with the top plates at 0 V from the operating point, and the first tracking edge kicked VCM from 0.30 to 0.46 V. The comparisons then ran at a 0.40 V common mode. | The bench starts the top plates at the input's common mode with `.ic`. The converter benches withhold VALID for four frames, which covers the same recovery. |
+| The decision margin could not come below 150 ps when measured to the CLKB falling edge. | The comparator evaluates until its own clock falls, a gate delay after CLKB. | The margin is measured to the comparator's clock. |
+
 ### Sequencer
 
 | Failure | Cause | Fix |
