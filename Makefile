@@ -4,13 +4,18 @@ VENV = build/venv
 PYTHON = $(VENV)/bin/python
 PYTHON_PACKAGES = numpy pytest matplotlib klayout
 CONFIG = signoff/cedfold.toml
+CORE_CONFIG = signoff/sampling_core.toml
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PDK_ROOT ?= /opt/pdk
+BLOCKS = clkgen sampsw cdac_array
+CORE_GDS = build/layout/sampling_core.gds
 CONVERT_RUN = build/signoff/cedfold.sim.convert/spec/convert/tt
 
 # The sign-off benches call python3 from the PATH, so the project's
 # environment goes first.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all python logic test signoff check spectrum crossings netlists clean
+.PHONY: all python logic layout rules layout-plot test signoff check spectrum crossings netlists clean
 
 all: logic
 
@@ -29,6 +34,27 @@ $(VENV)/ready:
 logic:
 	$(MAKE) -C logic
 
+# draw the blocks, then place them as the sampling core
+layout: $(CORE_GDS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	$(MAGIC) $< < /dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/$*.log; echo "no $@"; exit 1; }
+
+$(CORE_GDS): layout/sampling_core.tcl $(BLOCKS:%=build/layout/%.gds)
+	@mkdir -p build/layout
+	$(MAGIC) $< < /dev/null > build/layout/sampling_core.log 2>&1 || { tail -20 build/layout/sampling_core.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/sampling_core.log; echo "no $@"; exit 1; }
+
+# measure the kit's latch-up and wide-metal rules on the core
+rules: python layout
+	$(PYTHON) -m cedfold.layout_rules $(CORE_GDS)
+
+# plot the drawn core for the README
+layout-plot: python layout
+	$(PYTHON) -m cedfold.layout_plot --width 600 $(CORE_GDS) doc/sampling_core.png "make layout"
+
 # regenerate typed-out netlists
 netlists: python
 	$(PYTHON) spice/gen_cdac_array.py
@@ -38,22 +64,23 @@ test: python logic
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) -C logic test
 
-# whole sign-off, then the open items
-signoff: python logic
+# whole sign-off of the converter and of the drawn core, then the open items
+signoff: python logic layout
+	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
 
-check: test signoff
+check: test rules signoff
 	@echo "Open items in signoff/pending:"
 	@cat signoff/pending
 
 # converter at tt and its spectrum
-spectrum: python logic
+spectrum: python logic layout
 	signoff sim $(CONFIG) convert --corner tt
 	$(PYTHON) -m cedfold.plots spectrum $(CONVERT_RUN)/codes.txt doc/convert_spectrum_tt.png \
 		"signoff sim $(CONFIG) convert --corner tt, schematic"
 
 # shortest bench of each block at the crossings of the ranges, outside CI
-crossings: python
+crossings: python logic layout
 	signoff run crossings/crossings.toml
 
 clean:

@@ -43,32 +43,34 @@ ac lin 1 1meg 1meg
 let omega = 2 * pi * 1e6
 
 * each group's capacitance to TOPP, and the total on TOPP
-let ct = 0
-let cx = 0
-let worst = 0
-let units = 32
-foreach g 6 5 4 3 2 1 0
-  let cg = real(i(vmp$g) / (j(1) * omega))
-  let cg = abs(cg)
-  let cg_ff = cg * 1e15
-  echo "c$g""_ff = $&cg_ff"
-  let ct = ct + cg
-  if $g = 4
-    let cx = cx + cg
-  end
-  if $g = 2
-    let cx = cx + cg
-  end
-  let c$g = cg
-end
+let c6 = abs(real(i(vmp6) / (j(1) * omega)))
+let c5 = abs(real(i(vmp5) / (j(1) * omega)))
+let c4 = abs(real(i(vmp4) / (j(1) * omega)))
+let c3 = abs(real(i(vmp3) / (j(1) * omega)))
+let c2 = abs(real(i(vmp2) / (j(1) * omega)))
+let c1 = abs(real(i(vmp1) / (j(1) * omega)))
+let c0 = abs(real(i(vmp0) / (j(1) * omega)))
+let ct = c6 + c5 + c4 + c3 + c2 + c1 + c0
+let cx = c4 + c2
+let c6_ff = c6 * 1e15
+let c5_ff = c5 * 1e15
+let c4_ff = c4 * 1e15
+let c3_ff = c3 * 1e15
+let c2_ff = c2 * 1e15
+let c1_ff = c1 * 1e15
+let c0_ff = c0 * 1e15
+echo "c6_ff = $&c6_ff"
+echo "c5_ff = $&c5_ff"
+echo "c4_ff = $&c4_ff"
+echo "c3_ff = $&c3_ff"
+echo "c2_ff = $&c2_ff"
+echo "c1_ff = $&c1_ff"
+echo "c0_ff = $&c0_ff"
 let ctotal = abs(real(i(vtopp) / (j(1) * omega)))
 let cp = ctotal - ct
 
 * group weights against the unit of the whole side, 4 LSB a unit
 let unit = ct / 64
-foreach pair 6,32 5,16 4,8 3,4 2,2 1,1 0,1
-  set group = "$pair"
-end
 let e6 = abs(c6 / unit - 32) * 4
 let e5 = abs(c5 / unit - 16) * 4
 let e4 = abs(c4 / unit - 8) * 4

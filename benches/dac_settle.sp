@@ -1,4 +1,8 @@
 DAC settling of the 32-unit step
+
+* The array is drawn inside the sampling core, so this bench reads its
+* schematic on its own.
+.include spice/cdac_array.spice
 .include spice/wire_loads.spice
 
 * supplies and references

@@ -3,26 +3,30 @@ Whole converter on sixteen DC levels
 
 * levels at (k + 0.5)/16 of full scale, one a frame from the fifth, 1 ns steps,
 * then 2.5 LSB inside each end of full scale
+* Each step falls 52 ns after a sampling edge, while the switches track. A step
+* during a conversion reaches the held top plates through the off switches'
+* drain-source coupling (about 2 fF a side in the drawn core), which moved the
+* code of the level being converted by up to 2 LSB.
 VINPS vinps 0 pwl(
-+ 0.0000n 0.318750 276.0917n 0.318750 277.0917n 0.356250 338.5917n 0.356250
-+ 339.5917n 0.393750 401.0917n 0.393750 402.0917n 0.431250 463.5917n 0.431250
-+ 464.5917n 0.468750 526.0917n 0.468750 527.0917n 0.506250 588.5917n 0.506250
-+ 589.5917n 0.543750 651.0917n 0.543750 652.0917n 0.581250 713.5917n 0.581250
-+ 714.5917n 0.618750 776.0917n 0.618750 777.0917n 0.656250 838.5917n 0.656250
-+ 839.5917n 0.693750 901.0917n 0.693750 902.0917n 0.731250 963.5917n 0.731250
-+ 964.5917n 0.768750 1026.0917n 0.768750 1027.0917n 0.806250 1088.5917n 0.806250
-+ 1089.5917n 0.843750 1151.0917n 0.843750 1152.0917n 0.881250 1213.5917n 0.881250
-+ 1214.5917n 0.305859 1276.0917n 0.305859 1277.0917n 0.894141)
++ 0.0000n 0.318750 317.5917n 0.318750 318.5917n 0.356250 380.0917n 0.356250
++ 381.0917n 0.393750 442.5917n 0.393750 443.5917n 0.431250 505.0917n 0.431250
++ 506.0917n 0.468750 567.5917n 0.468750 568.5917n 0.506250 630.0917n 0.506250
++ 631.0917n 0.543750 692.5917n 0.543750 693.5917n 0.581250 755.0917n 0.581250
++ 756.0917n 0.618750 817.5917n 0.618750 818.5917n 0.656250 880.0917n 0.656250
++ 881.0917n 0.693750 942.5917n 0.693750 943.5917n 0.731250 1005.0917n 0.731250
++ 1006.0917n 0.768750 1067.5917n 0.768750 1068.5917n 0.806250 1130.0917n 0.806250
++ 1131.0917n 0.843750 1192.5917n 0.843750 1193.5917n 0.881250 1255.0917n 0.881250
++ 1256.0917n 0.305859 1317.5917n 0.305859 1318.5917n 0.894141)
 VINNS vinns 0 pwl(
-+ 0.0000n 0.881250 276.0917n 0.881250 277.0917n 0.843750 338.5917n 0.843750
-+ 339.5917n 0.806250 401.0917n 0.806250 402.0917n 0.768750 463.5917n 0.768750
-+ 464.5917n 0.731250 526.0917n 0.731250 527.0917n 0.693750 588.5917n 0.693750
-+ 589.5917n 0.656250 651.0917n 0.656250 652.0917n 0.618750 713.5917n 0.618750
-+ 714.5917n 0.581250 776.0917n 0.581250 777.0917n 0.543750 838.5917n 0.543750
-+ 839.5917n 0.506250 901.0917n 0.506250 902.0917n 0.468750 963.5917n 0.468750
-+ 964.5917n 0.431250 1026.0917n 0.431250 1027.0917n 0.393750 1088.5917n 0.393750
-+ 1089.5917n 0.356250 1151.0917n 0.356250 1152.0917n 0.318750 1213.5917n 0.318750
-+ 1214.5917n 0.894141 1276.0917n 0.894141 1277.0917n 0.305859)
++ 0.0000n 0.881250 317.5917n 0.881250 318.5917n 0.843750 380.0917n 0.843750
++ 381.0917n 0.806250 442.5917n 0.806250 443.5917n 0.768750 505.0917n 0.768750
++ 506.0917n 0.731250 567.5917n 0.731250 568.5917n 0.693750 630.0917n 0.693750
++ 631.0917n 0.656250 692.5917n 0.656250 693.5917n 0.618750 755.0917n 0.618750
++ 756.0917n 0.581250 817.5917n 0.581250 818.5917n 0.543750 880.0917n 0.543750
++ 881.0917n 0.506250 942.5917n 0.506250 943.5917n 0.468750 1005.0917n 0.468750
++ 1006.0917n 0.431250 1067.5917n 0.431250 1068.5917n 0.393750 1130.0917n 0.393750
++ 1131.0917n 0.356250 1192.5917n 0.356250 1193.5917n 0.318750 1255.0917n 0.318750
++ 1256.0917n 0.894141 1317.5917n 0.894141 1318.5917n 0.305859)
 RINP vinps vinp 50
 RINN vinns vinn 50
 

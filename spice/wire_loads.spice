@@ -8,11 +8,6 @@
 XC NET VSS cparasitic c=2f
 .ends wire_top
 
-* switch gate, clkgen to both sides of sampsw
-.subckt wire_gate NET VSS
-XC NET VSS cparasitic c=6f
-.ends wire_gate
-
 * bottom plate bus, from cdac_switch to the core's edge
 .subckt wire_bottom NET VSS
 XC NET VSS cparasitic c=2f

@@ -59,9 +59,17 @@ The stretch row for THD (at most -62 dBc) is met on the schematic at every corne
 
 ![Spectrum of 64 codes at tt](doc/convert_spectrum_tt.png)
 
+## Sampling core
+
+The clock generator, the sampling switches and the CDAC unit array are drawn as one cell, `sampling_core`, by the Magic scripts in `layout/` (one per block and one that stacks them). The array interleaves both sides' 1.6 um MIM units about a common centre inside a ring of dummies, the switches of the two sides are mirror images, and CKN and CKP run straight down to two equal trunks at the switch gates. Every converter bench simulates the netlist that Magic extracts from this cell (capacitance only). The blocks outside it (DAC switches, comparator, buffer) are simulated from their schematics with estimated wire loads.
+
+![Drawn sampling core](doc/sampling_core.png)
+
+The picture is drawn by `make layout-plot` (`cedfold/layout_plot.py`, with KLayout's Python module) from the GDS that `make layout` builds from the scripts of this commit.
+
 ## Use
 
-You need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Python 3 with NumPy, pytest and Matplotlib, and the project's sign-off tool `signoff`, which judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+You need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Magic, Python 3 with its `venv` module, and the project's sign-off tool `signoff`, which judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. Both make targets below build the Python environment they need in `build/venv` (NumPy, pytest, Matplotlib and KLayout's Python module, installed from PyPI) and draw the sampling core before they simulate it.
 
 Run the converter at tt on a 70.75 MHz tone and write its spectrum to `doc/convert_spectrum_tt.png`:
 
@@ -69,22 +77,24 @@ Run the converter at tt on a 70.75 MHz tone and write its spectrum to `doc/conve
 make spectrum
 ```
 
-Build everything and pass the tests (the measurement and logic tests, then the whole sign-off run, then the open items):
+Build everything and pass the tests (the measurement and logic tests, the latch-up and wide-metal rules on the drawn core, the sign-off of the core and of the converter, then the open items):
 
 ```
 make check
 ```
 
-`.ci/run` installs the system and Python packages it needs and runs `make check`.
+`.ci/run` installs the system packages it needs and runs `make check`.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
-| `spice/` | one hand-written SPICE file a block, the converter core and the estimated wire loads; `cdac_array.spice` is written by `gen_cdac_array.py` |
+| `spice/` | one hand-written SPICE file a block, the sampling core and the converter core, and the estimated wire loads; `cdac_array.spice` is written by `gen_cdac_array.py` |
+| `layout/` | Magic Tcl scripts that draw clkgen, sampsw and cdac_array, and the one that places them as the sampling core |
 | `logic/` | the sequencer, its d_cosim wrapper, testbenches and Makefile |
 | `benches/` | ngspice testbenches, one a row, and the converter fixture |
-| `cedfold/` | measurement code that the benches call: held samples, coherent spectra, the DC fit, codes and wake-up |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `cedfold/` | measurement code that the benches call (held samples, coherent spectra, the DC fit, codes and wake-up), the latch-up and wide-metal rule script, and the layout plot |
+| `signoff/` | the sign-off configurations of the converter and of the drawn core, the locked limits and the pending list |
+| `crossings/` | the configuration that runs each block's shortest bench at the crossings of the specification's ranges (`make crossings`, outside CI) |
 | `tests/` | pytest tests of the measurement code, and planted faults in `tests/faults/` |
 | `doc/` | design review, design notes and plots |

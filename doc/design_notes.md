@@ -11,7 +11,9 @@ Each failure met while designing is kept here with its cause and fix, block by b
 | The skew bench's operating point failed when the bench started in hold. | The top plates float in hold and have no DC path. | The bench starts inside a tracking phase. The converter benches use `rshunt=1e12` instead (see below). |
 | A batch run took 101 s. | Without a closing `quit` the transient ran twice. | The bench ends its control block with `quit`, and runs a 75 ns window with a 10 ps step (6.5 s). |
 | A measure of a `par()` expression failed. | Vectors that `par()` creates were dropped by the `save` list. | The device-stress figures are computed in the control block. |
-| The level shifter's latch nodes undershoot VSS by 0.4 to 0.5 V. | Coupling of the VDD-level input edges into the latch. Slower input falls eased it only slightly. | Not fixed. It sets the largest hv abs(Vgs) of 3.99 V at ff_hot, which the datasheet must state. |
+| The level shifter's latch nodes undershoot VSS by 0.4 to 0.5 V. | Each input edge couples through its pull-down's gate-drain capacitance into a low node that only the weak latch holds. Slower input falls eased it only slightly. | A cross-coupled pair of hv NMOS keepers (6 um, L of 0.6 um) holds the low node at VSS until the latch flips. The worst dip is now 0.05 V. |
+| After the keepers, level_hold rose up to 170 mV above VDDH on the tracking edge. | The fast rise of the request into the tracking pull-down. | The request inverter's PMOS went from 2 to 0.6 um and the tracking pull-down from 4 to 1.5 um. At 1 um the latch did not flip at VDD 1.08 V with VDDH 3.6 V. SMP now rises 5.4 ns before CKN at tt (3.2 ns before), which THD does not show. |
+| With the shifter mended, hv devices still see 120 to 143 mV above VDDH at every corner (`hv_stress`). | CKN overshoots VDDH by 110 to 140 mV, because the rising n_second couples about 0.24 mA through the gate-drain capacitance of the 30 um CKN pull-down before it conducts. n_second dips 80 to 120 mV below VSS from the 36 um PMOS above it, and CKP 60 to 110 mV from its pull-down. | Three attempts, each run at the five corners on the schematic: a larger static holder on CKN, a smaller CKN pull-up, and a cascode on the CKN pull-down. The best left 60 to 70 mV and cost 10 to 20 ps of skew or a CKN fall over 100 ps. Not fixed. The row `hv_excess` is pending with its figure, and a change to the driver stages, not their sizes, is the next step. |
 | A large output cross-coupled pair (2/1 um) added 10 to 20 ps of skew at sf_hot. | It slowed whichever edge led. | The outer pair is minimum size and the inner pair's pull-down does most of the alignment. |
 | CKP rose in 107 to 112 ps at sf_hot after the PMOS switches grew from 4 to 20 um. | More gate load on CKP. | The CKP driver (72 um), the inner cross pair's pull-down (20 um) and the second CKN driver (36 um) were upsized and the first CKP pull-down retuned to 5 um. |
 | A planted fault that left out the inner cross pair moved skew to only 9.9 ps at tt, inside the limit. | The outer pair and the chain lengths alone keep the edges close at tt. | The planted fault is a CKP driver sized like the CKN driver, which gives 27.1 ps at tt. |
@@ -50,6 +52,19 @@ Each failure met while designing is kept here with its cause and fix, block by b
 | The 32-unit plate crossed half its step 0.61 ns after DECRP at ss_cold, against 0.33 ns before the arbiter. | Three more gates (the NAND pair, the filter and a driver) between the request latch and the switches. | The request latch outputs, the NAND pair and the filter were doubled to 0.54 ns. `dac_settle` reads a residue of 0.0044 LSB at ss_cold, so the rest was not pursued. |
 | `late_decision` found no decision at full width at ss_cold with a 12 mV residue. | Its first frame started with the top plates at 0 V from the operating point, and the first tracking edge kicked VCM from 0.30 to 0.46 V. The comparisons then ran at a 0.40 V common mode. | The bench starts the top plates at the input's common mode with `.ic`. The converter benches withhold VALID for four frames, which covers the same recovery. |
 | The decision margin could not come below 150 ps when measured to the CLKB falling edge. | The comparator evaluates until its own clock falls, a gate delay after CLKB. | The margin is measured to the comparator's clock. |
+
+### Drawn sampling core
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The array's top plates carried about 9.5 fF each to VSS, and the reach with group 4 alone came to 0.591 V at ff_hot against 0.6 V. | Fringe from the unit plates and row strips to the substrate (about 6 fF) and the centre-channel routing (about 3 fF), which the interleave of both sides needs. | Group 2 joins the gain group (design review G1 to G4). Its input and VCM switches are 2 um, because its bus couples about 60 fF to its neighbours. |
+| A hv MOS with gate contacts on one side only failed pSD.i1 and pSD.j1. | The generator's ring sits 0.25 um from the gate ends, against 0.4 um. | `set_y_to_guard 0.42` on every device of sampsw. |
+| `magic::gencell` returned 0 in batch, not a cell name. | The generator's return value. | The scripts look the generated cell up with `instance list celldef`. |
+| SMP fell 762 ps after CKN at tt, and at sf_hot its second fall came after the end of the skew bench. | The first lv row put all PMOS on one side and all NMOS on the other, so every gate's routes were long. | The lv row is ordered stage by stage (526 ps at tt). |
+| SMP still fell 947 ps after CKN at ss_cold on the extracted core, the delay that gave -50.4 dBc of THD at ss_cold on the schematic before. | The drawn CKN sense node and SMP line add capacitance to a path that pulls up with only VDD of drive. | The CKN sense PMOS grew from 8 to 16 um and the SMP NAND pull-down, inverter pull-up and output pull-down doubled. SMP now falls 596 ps after CKN at ss_cold, and `thd` reads -71.6 dBc there on the extracted core. |
+| Skew on the extracted core read -9.5 ps at tt and -15.3 ps at ff_hot (CKP early). | The drawn devices carry junction areas that the schematic's did not, and the drawn loads of CKN and CKP differ by 8 fF. | The first CKP pull-down XP1_N was trimmed from 5 to 4.25 um, which puts every corner within 6 ps. A weaker CKP driver (60 um) moved CKP earlier still, because it loads p_first less. |
+| LVS of the core failed after a clkgen resize. | The core script named clkgen's input pins by fixed places, and the resize moved them. | clkgen's script writes its pin places to `build/layout/clkgen.pins`, which the core script reads. |
+| `dc_levels` on the extracted core read 1.75 LSB at tt, with the level at +0.5625 V two codes low and the level 2.5 LSB inside the lower end 1.5 codes high. | The bench stepped its input 10.5 ns after each sampling edge, during the conversion. Through the off switches' drain-source coupling (the extracted TOPP-to-VINP coupling is 1.66 fF in sampsw alone) the 1.15 V step from +0.5625 V to the lower end level moved the held differential by 6.6 mV during that conversion. | Each step now falls 52 ns after its sampling edge, while the switches track. The feedthrough remains for a moving input, and `convert` carries it. |
 
 ### Sequencer
 
@@ -109,3 +124,41 @@ A whole `.ci/run` on a clean clone of commit cf8a11f took 33 min 18 s of wall ti
 ### Power while converting
 
 `power` at tt reads 0.298 mW from the transistors: 0.047 mW on VDD and 0.251 mW on VDDH. The clock generator and switch gates on VDDH take 100 uW more than their 150 uW budget, mostly in the wide CKP and CKN drivers that keep the gate edges under 100 ps. With the sequencer's budget of 500 uW the total would be about 0.8 mW against 1.0 mW, but the routed design's power report does not exist yet, so the row stays open.
+
+### Top-plate capacitance, extracted against schematic
+
+`cdac_cap` drives TOPP alone and reads each bottom-plate bus's current, so Ct is the sum of the seven groups, Cx that of the gain groups (4 and 2) and Cp the rest of the top plate's capacitance (switches, comparator input, the 2 fF wire beyond the core and, when extracted, the drawn routes). The reach is 0.595 V x Ct/(Ct + Cp - Cx).
+
+| Corner | Netlist | Ct (fF) | Cx (fF) | Cp (fF) | Reach (V) | Worst group weight error (LSB) |
+|---|---|---|---|---|---|---|
+| tt | schematic | 262.1 | 41.0 | 23.2 | 0.638 | 0 |
+| tt | extracted | 280.2 | 44.2 | 32.9 | 0.620 | 0.66 |
+| ss_cold | schematic | 286.7 | 44.8 | 23.7 | 0.643 | 0 |
+| ss_cold | extracted | 304.7 | 48.0 | 33.2 | 0.626 | 0.60 |
+| ff_hot | schematic | 237.7 | 37.1 | 22.3 | 0.635 | 0 |
+| ff_hot | extracted | 255.7 | 40.4 | 32.0 | 0.616 | 0.72 |
+
+The drawn routes add about 18 fF to each side's Ct (the bus wiring under the units) and 9.7 fF to Cp. At tt the extracted groups 6 to 0 weigh 139.4, 69.9, 35.0, 17.7, 9.2, 4.5 and 4.4 fF, so the 32-unit group is 0.17 of a unit light against the whole side. The reach that `cdac_cap` computes runs about 20 mV above what the converter shows: `dc_levels` reads a gain error of -3.1% at tt on the schematic (reach 0.619 V) and -0.2% on the extracted core (0.601 V) before the input steps were moved, and -1.0% at ss_cold and +0.8% at ff_hot after. The side's 280 fF at tt stays under the 300 fF of the row `cdac_size`.
+
+### Simulation rate of the whole converter with the extracted core
+
+The same 0.2 us of `dc_levels` at tt (a scratch copy of the bench cut to 0.2 us, alone on a core apart from other runs on the machine):
+
+| Netlist | Timepoints | Analysis time |
+|---|---|---|
+| first cut, schematic (commit a3373fd) | 6,287 | 33.5 s |
+| this issue, schematic | 7,343 | 96.6 s |
+| this issue, extracted core | 7,200 | 85.8 s |
+
+The arbiters of the seven groups more than double the transistor count of `cdac_switch` (228 to 517), which costs most of the rate. The extracted core itself costs nothing measurable. The converter benches' `minutes` are set from 7.2 CPU minutes per simulated us.
+
+### Planted layout faults
+
+Each candidate was drawn in a copy of the layout scripts and run through `skew` on the extracted core at the five corners (`signoff sim signoff/cedfold.toml skew --corner CORNER --samples 0` in the copy).
+
+| Candidate | Skew | Caught |
+|---|---|---|
+| CKP taken the long way round the array on a Metal1 loop 10 um wide and 280 um long, about 100 fF by the kit's area and fringe coefficients | -10.3 ps at tt against -9.5 ps without it | no. The extraction of the core carried none of the loop's capacitance to the substrate. A lone Metal1 wire of 100 by 10 um extracts 43.8 fF to the substrate in the same Magic commands, so the loss is the core's, and an added 150 fF on CKP moves the skew by 30 ps |
+| Both PMOS switch gates dropped onto the CKN trunk in sampsw | 15.4 ps at tt, 20.9 ps at ff_hot only | barely. The cross-coupled pairs align the edges against a doubled load |
+| The CKP driver drawn with 4 fingers (24 um) instead of 12, the circuit fault of the first cut (`clkgen_weak_ckp_driver`) | at most 7.5 ps | no. It stays in the configuration as a listed miss |
+| The first CKP pull-down XP1_N drawn with two fingers instead of one (`clkgen_double_ckp_pulldown`) | 42 to 64 ps | yes, at every corner |
