@@ -5,9 +5,13 @@
 + CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 VALID
 
 * Input bridges
+* Bridges and the model act after 10 ps. With 1 ps, dc_levels at tt stalled
+* in a near-balanced comparison (timestep too small at 1372.9 ns), while 10 ps,
+* a 0.1 ns step limit or looser abstol and vntol each ran through with the
+* same codes.
 Ainputs [STATE6 STATE5 STATE4 STATE3 STATE2 STATE1 STATE0 DECP PD CLKS CLKB]
 + [state6_d state5_d state4_d state3_d state2_d state1_d state0_d decp_d pd_d clks_d clkb_d] input_bridge
-.model input_bridge adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+.model input_bridge adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 
 * Logic
 * Each vector's first node is its top bit, so the inputs run from state[6] down to
@@ -15,7 +19,7 @@ Ainputs [STATE6 STATE5 STATE4 STATE3 STATE2 STATE1 STATE0 DECP PD CLKS CLKB]
 Alogic [state6_d state5_d state4_d state3_d state2_d state1_d state0_d decp_d pd_d clks_d clkb_d]
 + [valid_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d trk_d cmpen_d
 + rst_n_d en6_d en5_d en4_d en3_d en2_d en1_d en0_d] logic_model
-.model logic_model d_cosim (simulation="$ROOT/build/sar_cosim.so" delay=1p)
+.model logic_model d_cosim (simulation="$ROOT/build/sar_cosim.so" delay=10p)
 
 * Restore rst, which leaves the model inverted so that it reads 1 at the operating point
 Arestore_rst rst_n_d rst_d restore_rst
@@ -43,7 +47,7 @@ Adelay_en2 en2_d en2_q output_delay
 Adelay_en1 en1_d en1_q output_delay
 Adelay_en0 en0_d en0_q output_delay
 .model output_delay d_buffer (rise_delay=0.9n fall_delay=0.9n)
-.model restore_rst d_inverter (rise_delay=1p fall_delay=1p)
+.model restore_rst d_inverter (rise_delay=10p fall_delay=10p)
 
 * Output bridges
 Aoutputs [valid_q code7_q code6_q code5_q code4_q code3_q code2_q code1_q code0_q trk_q cmpen_q

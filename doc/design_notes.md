@@ -74,6 +74,7 @@ Each failure met while designing is kept here with its cause and fix, block by b
 | A missing library did not stop ngspice. | d_cosim prints that it failed to load the binary and runs on with its outputs stuck. | The converter benches read the codes and fail when no valid code comes. |
 | Code-to-valid timing misfired in a smoke run with a 50 ps step. | Bridges see a crossing only at an analog timepoint. | Timing checks on bridge outputs allow one step. |
 | pd raised at time 0 missed the asynchronous reset in Icarus. | No posedge is seen at time 0. | The testbench raises pd at 500 ps. |
+| `dc_levels` at tt on the extracted core stopped with 'timestep too small' at 1372.9 ns, in the last comparison of the upper end level, where the residue was 1.3 mV and the comparator's kickback swung it through zero. | Not found. Gear order 2, 50 iterations a timepoint, or both, stopped at the same instant. | The bridges, the d_cosim model and the reset inverter act after 10 ps instead of 1 ps. That run, and runs with a 0.1 ns step limit or with abstol of 1e-11 and vntol of 1e-5 instead, each ran through with the same codes (0.74 LSB, ends 0.33 LSB). |
 
 ## Recorded runs
 
@@ -151,6 +152,25 @@ The same 0.2 us of `dc_levels` at tt (a scratch copy of the bench cut to 0.2 us,
 | this issue, extracted core | 7,200 | 85.8 s |
 
 The arbiters of the seven groups more than double the transistor count of `cdac_switch` (228 to 517), which costs most of the rate. The extracted core itself costs nothing measurable. The converter benches' `minutes` are set from 7.2 CPU minutes per simulated us.
+
+### Crossings of the ranges
+
+`make crossings` runs each block's shortest bench once at the crossings that the five sign-off corners leave out, with the extracted core (`signoff run crossings/crossings.toml`, outside CI). The corners are ss at 1.08 V, VDDH 3.0 V and -40 C with typical passives (ss_cold_typ), ff at 1.08 V, 3.0 V and 125 C (ff_hot_low), ss and -40 C with bcs passives (ss_cold_bcs), ff, 1.32 V, 3.6 V and 125 C with wcs passives (ff_hot_wcs), sf at VDD 1.08 V with VDDH 3.6 V and -40 C (shifter_weak), fs at VDD 1.32 V with VDDH 3.0 V and 125 C (shifter_strong), and ss at 1.08 V, 3.0 V and 125 C (ss_hot). Every row is of the project's own and holds its sign-off limit.
+
+| Row | Limit | Least | Worst | Where |
+|---|---|---|---|---|
+| skew | at most 20 ps | 2.3 | 7.2 | shifter_strong |
+| hv_excess | at most 50 mV | 78.7 | 122.1 | shifter_strong (missed at all seven) |
+| ckn_fall | at most 100 ps | 54.3 | 99.7 | ss_hot |
+| ckp_rise | at most 100 ps | 37.8 | 78.0 | ss_hot |
+| comparator_decision (2.3 mV at 0.50 V) | at most 1.5 ns | 0.33 | 1.09 | ss_cold_typ |
+| comparator_sign | 1 | 1 | 1 | every corner |
+| dac_residue | at most 0.25 LSB | 0.0048 | 0.0056 | ss_cold_bcs |
+| cmbuf_pm | at least 60 deg | 79.7 | 82.6 | shifter_weak (least) |
+| cmbuf_headroom | at least 0 mV | 133 | 233 | ff_hot_low (least) |
+| reach | at least 0.6 V | 0.613 | 0.628 | ss_cold_bcs (least) |
+
+An earlier run on the schematic core, before the CKP chain was trimmed for the drawn core, read a CKP rise of 104.5 ps at shifter_strong and a skew of 20.7 ps there. The drawn and trimmed core meets both. The hv excess is the pending row `hv_excess`. The ckn_fall of 99.7 ps at ss_hot leaves 0.3 ps of margin.
 
 ### Planted layout faults
 
