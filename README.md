@@ -30,34 +30,41 @@ One LSB is 4.6875 mV differential. After PD is released, VALID is withheld for f
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/cedfold.toml` on the circuits of commit 7107a39, on the schematic netlists with estimated wire loads (no block is laid out yet), at the corners tt (tt, 1.20 V, 3.3 V, 27 C), ss_cold (ss, 1.08 V, 3.0 V, -40 C, passives wcs), ff_hot (ff, 1.32 V, 3.6 V, 125 C, passives bcs), sf_hot (sf, 1.08 V, 3.0 V, 125 C) and fs_cold (fs, 1.08 V, 3.0 V, -40 C). The run ended SIGNOFF OPEN, with 17 of 24 rows met and the other 7 listed in `signoff/pending`.
+Every figure below comes from the sign-off run inside one `.ci/run` on a clean clone of commit 561c7bf (`signoff run signoff/cedfold.toml`), read from its run folders while its last bench, `convert`, was still simulating, so its verdict is not given here. The sampling core is simulated from its extracted netlist (capacitance only) in every bench that holds it, and the DAC switches, comparator and buffer from their schematics. The corners are tt (tt, 1.20 V, 3.3 V, 27 C), ss_cold (ss, 1.08 V, 3.0 V, -40 C, passives wcs), ff_hot (ff, 1.32 V, 3.6 V, 125 C, passives bcs), sf_hot (sf, 1.08 V, 3.0 V, 125 C) and fs_cold (fs, 1.08 V, 3.0 V, -40 C). The same run signed off the drawn core alone (`signoff/sampling_core.toml`: DRC, LVS and skew at tt, ss_cold and ff_hot) with SIGNOFF PASS.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
-| SNDR, whole converter, 70.75 MHz at -1 dBFS, 64 codes | at least 44 dB | 48.7 dB | tt | schematic | met |
-| Held-sample THD, 70.75 MHz at -1 dBFS | at most -56 dBc | -68.8 dBc | fs_cold | schematic (extracted required) | met on the schematic |
-| NMOS-to-PMOS turn-off skew | at most 20 ps | 8.3 ps | ss_cold | schematic (extracted required) | met on the schematic |
-| Skew over 20 mismatch seeds | at most 20 ps | 5.2 ps | tt | schematic | met on the schematic |
-| Sixteen DC levels after gain and offset removal | at most 1.5 LSB | 0.69 LSB | ss_cold | schematic | met |
-| DC levels over 20 mismatch seeds | at most 1.5 LSB | 0.63 LSB | tt | schematic | met |
-| Levels 2.5 LSB inside each end of full scale | at most 1.5 LSB | 0.60 LSB | ss_cold | schematic | met |
-| Wake-up to the first valid code within 2 LSB | at most 1 us | 0.34 us | ss_cold | schematic | met |
-| Error of the first valid code after wake-up | at most 2 LSB | 0 LSB | every corner | schematic | met |
-| Power-down current, VDD and VDDH | at most 5 uA | 1.02 uA | ff_hot | schematic | met |
-| VREF pin current in power-down | at most 2 uA | 1.38 uA | ff_hot | schematic | met |
+| SNDR, whole converter, 70.75 MHz at -1 dBFS, 64 codes | at least 44 dB | | tt | extracted core | still simulating when this table was written (33 CPU minutes into its 4.33 us) |
+| Held-sample THD, 70.75 MHz at -1 dBFS | at most -56 dBc | -52.3 dBc | sf_hot | extracted core | missed at sf_hot (pending); -66.7 to -76.4 dBc at the other corners |
+| NMOS-to-PMOS turn-off skew | at most 20 ps | 5.9 ps | ss_cold | extracted core | met |
+| Skew over 20 mismatch seeds | at most 20 ps | 2.0 ps | tt | extracted core | met |
+| Sixteen DC levels after gain and offset removal | at most 1.5 LSB | 0.80 LSB | sf_hot | extracted core | met |
+| DC levels over 20 mismatch seeds | at most 1.5 LSB | 0.94 LSB | tt | extracted core | met |
+| Levels 2.5 LSB inside each end of full scale | at most 1.5 LSB | 0.94 LSB | ss_cold | extracted core | met |
+| Wake-up to the first valid code within 2 LSB | at most 1 us | 0.34 us | every corner | extracted core | met |
+| Error of the first valid code after wake-up | at most 2 LSB | 0 LSB | every corner | extracted core | met |
+| Power-down current, VDD and VDDH | at most 5 uA | 2.25 uA | ff_hot | extracted core | met |
+| VREF pin current in power-down | at most 2 uA | 1.38 uA | ff_hot | extracted core | met |
 | Common-mode buffer phase margin | at least 60 deg | 79.6 deg | fs_cold | schematic | met |
 | Buffer input pair and tail saturation margin | at least 0 mV | 136 mV | ff_hot | schematic | met |
-| CDAC capacitance of one side | at most 300 fF | 262 fF | tt | schematic | met |
+| CDAC capacitance of one side | at most 300 fF | 280 fF | tt | extracted core | met |
 | Residue of the 32-unit step at the next clock edge | at most 0.25 LSB | 0.006 LSB | ff_hot | schematic | met |
-| Sequencer testbench failures, unknown outputs after reset | 0 | 0, 0 | one run | logic simulation | met |
-| Total power at tt | at most 1.0 mW | 0.298 mW analog alone | tt | schematic | open, the routed sequencer's power is missing |
+| Group states against the code, one comparison cut short in ten steps | 0 | 0 | every corner | extracted core | met |
+| Steps of that search with no decision, closest decision to the evaluation's end | at least 1, at most 50 ps | 2, 31.2 ps | sf_hot, ss_cold | extracted core | met |
+| Forced move of an undecided group before the next comparison | at least 0.5 ns | 0.87 ns | ss_cold | extracted core | met |
+| VREF current while every group holds | at most 10 uA | 6.2 uA | ff_hot | extracted core | met |
+| Largest hv device voltage above VDDH | at most 50 mV | 94.6 mV | ss_cold | extracted core | missed (pending) |
+| Sequencer testbench failures, unknown outputs after reset | 0 | 0, 0 | one run | logic simulation | met in `make test` of the same CI run; the sign-off rows were still to be judged when this table was written |
+| Total power at tt | at most 1.0 mW | 0.328 mW analog alone | tt | extracted core | open, the routed sequencer's power is missing |
 | SNDR at 70.97 MHz over 4096 points, also over 20 seeds | at least 44 dB | | | model | open, the model is not built |
 | Model against transistor THD | within 3 dB | | | model | open, the model is not built |
 | Setup and hold slack, routing violations of the sequencer | at least 0 ns, 0 | | | routed design | open, the flow is not built |
 
-The stretch row for THD (at most -62 dBc) is met on the schematic at every corner. The hv devices see up to 3.99 V across gate and source at ff_hot, above the kit's 3.3 V rating, because the level shifter's nodes undershoot VSS.
+The stretch row for THD (at most -62 dBc) is missed at sf_hot and fs_cold. The hv devices see up to VDDH plus 94.6 mV (ss_cold) (row `hv_excess`, pending), and VDDH itself reaches 3.6 V at ff_hot, above the kit's 3.3 V rating.
 
 ![Spectrum of 64 codes at tt](doc/convert_spectrum_tt.png)
+
+The spectrum above is still the one of the first cut (`make spectrum` on the schematic of commit 7107a39), because the final `convert` run had not finished.
 
 ## Sampling core
 

@@ -124,7 +124,7 @@ A whole `.ci/run` on a clean clone of commit cf8a11f took 33 min 18 s of wall ti
 
 ### Power while converting
 
-`power` at tt reads 0.298 mW from the transistors: 0.047 mW on VDD and 0.251 mW on VDDH. The clock generator and switch gates on VDDH take 100 uW more than their 150 uW budget, mostly in the wide CKP and CKN drivers that keep the gate edges under 100 ps. With the sequencer's budget of 500 uW the total would be about 0.8 mW against 1.0 mW, but the routed design's power report does not exist yet, so the row stays open.
+`power` at tt read 0.298 mW from the transistors in the first cut: 0.047 mW on VDD and 0.251 mW on VDDH. With the drawn core, the shifter's keepers, the larger SMP path and the group arbiters it reads 0.328 mW (0.059 mW on VDD and 0.268 mW on VDDH) in the final run of this issue. The clock generator and switch gates on VDDH take 100 uW more than their 150 uW budget, mostly in the wide CKP and CKN drivers that keep the gate edges under 100 ps. With the sequencer's budget of 500 uW the total would be about 0.8 mW against 1.0 mW, but the routed design's power report does not exist yet, so the row stays open.
 
 ### Top-plate capacitance, extracted against schematic
 
@@ -152,6 +152,20 @@ The same 0.2 us of `dc_levels` at tt (a scratch copy of the bench cut to 0.2 us,
 | this issue, extracted core | 7,200 | 85.8 s |
 
 The arbiters of the seven groups more than double the transistor count of `cdac_switch` (228 to 517), which costs most of the rate. The extracted core itself costs nothing measurable. The converter benches' `minutes` are set from 7.2 CPU minutes per simulated us.
+
+### Skew and held-sample THD, extracted against schematic
+
+Extracted figures are from the sign-off run of `.ci/run` on a clean clone of commit fdd0e59 (the same circuits and layout as the final run, which the README's table names). Schematic figures are from `signoff sim signoff/cedfold.toml BENCH --corner CORNER --schematic`: skew with the final netlist, THD with the netlist before the 4.25 um trim of XP1_N (THD at ss_cold was not run on the schematic in this issue).
+
+| Corner | Skew, extracted (ps) | Skew, schematic (ps) | THD, extracted (dBc) | THD, schematic (dBc) |
+|---|---|---|---|---|
+| tt | 1.0 | 9.9 | -70.6 | -73.2 |
+| ss_cold | 5.9 | 15.3 | -70.7 | not run |
+| ff_hot | 5.9 | 5.5 | -76.4 | -78.0 |
+| sf_hot | 3.3 | 14.6 | -52.3 | -70.1 |
+| fs_cold | 0.5 | 10.6 | -66.7 | -69.3 |
+
+Over 20 mismatch seeds at tt the extracted skew reaches 2.0 ps. The CKP chain is trimmed on the extracted core, so the schematic now reads up to 15 ps. THD misses its row at sf_hot on the extracted core (pending row `thd`), which the schematic did not show. That corner has the slowest lv NMOS at 125 C, and the drawn bottom-plate buses couple up to 60 fF to each other, so a bus that the gain groups' return to VCM kicks may not be back by the 2.6 ns read through its 0.5 um VCM switch. This is a suspect, not a result of a run.
 
 ### Crossings of the ranges
 
