@@ -60,7 +60,7 @@ Every figure below comes from the sign-off run inside one `.ci/run` on a clean c
 | Model against transistor THD | within 3 dB | | | model | open, the model is not built |
 | Setup and hold slack, routing violations of the sequencer | at least 0 ns, 0 | | | routed design | open, the flow is not built |
 
-The stretch row for THD (at most -62 dBc) is missed at sf_hot and fs_cold. The hv devices see up to VDDH plus 94.6 mV (ss_cold) (row `hv_excess`, pending), and VDDH itself reaches 3.6 V at ff_hot, above the kit's 3.3 V rating.
+The stretch row for THD (at most -62 dBc) is missed at sf_hot only. The hv devices see up to VDDH plus 94.6 mV (ss_cold) (row `hv_excess`, pending), and VDDH itself reaches 3.6 V at ff_hot, above the kit's 3.3 V rating.
 
 ![Spectrum of 64 codes at tt](doc/convert_spectrum_tt.png)
 
