@@ -155,7 +155,7 @@ The arbiters of the seven groups more than double the transistor count of `cdac_
 
 ### Skew and held-sample THD, extracted against schematic
 
-Extracted figures are from the sign-off run of `.ci/run` on a clean clone of commit fdd0e59 (the same circuits and layout as the final run, which the README's table names). Schematic figures are from `signoff sim signoff/cedfold.toml BENCH --corner CORNER --schematic`: skew with the final netlist, THD with the netlist before the 4.25 um trim of XP1_N (THD at ss_cold was not run on the schematic in this issue).
+Extracted figures are from the sign-off run of the final `.ci/run` on a clean clone of commit 561c7bf, which the README's table names (an earlier run of the same circuits at commit fdd0e59 read the same figures). Schematic figures are from `signoff sim signoff/cedfold.toml BENCH --corner CORNER --schematic`: skew with the final netlist, THD with the netlist before the 4.25 um trim of XP1_N (THD at ss_cold was not run on the schematic in this issue).
 
 | Corner | Skew, extracted (ps) | Skew, schematic (ps) | THD, extracted (dBc) | THD, schematic (dBc) |
 |---|---|---|---|---|
