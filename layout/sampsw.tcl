@@ -154,6 +154,38 @@ foreach side {-1 1} {
     rect metal3 [expr {$side * $inner}] [expr {$vin_bus - 0.15}] [expr {$side * $half_width}] [expr {$vin_bus + 0.15}]
 }
 
+# Cross-coupled neutralizers
+# The off switches' source and drain strips couple each input to its own top
+# plate by 1.66 fF (extracted), so a moving input leaks 5.3 mV/V into the
+# held differential during the conversion. A plate pair on each side couples
+# the other side's input to the top plate by about the same, so that only
+# the common mode of the two inputs leaks. The input's plate lies on Metal4
+# under the top plate's Metal5 plate, which it shields from the substrate.
+# The plate size sets the coupling. The inner edges differ by side, because
+# the two crossings below add unlike amounts; they were set by extracting.
+puts "drawing neutralizers"
+array set plate_inner {-1 0.55 1 0.85}
+set plate_outer 5.3
+set plate_low 0.7
+set plate_high 4.2
+foreach side {-1 1} {
+    rect metal4 [expr {$side * ($plate_inner($side) - 0.2)}] [expr {$plate_low - 0.2}] [expr {$side * ($plate_outer + 0.2)}] [expr {$plate_high + 0.7}]
+    rect metal5 [expr {$side * $plate_inner($side)}] $plate_low [expr {$side * $plate_outer}] $plate_high
+    rect metal5 [expr {$side * $plate_outer}] [expr {$top_bus - 0.25}] [expr {$side * 6.31}] [expr {$top_bus + 0.25}]
+}
+# VINN crosses to the left plate on Metal4 at y = 8, VINP to the right one
+# on Metal5 at the input bus's height, so that the two crossings never meet.
+via via3 2.2 $vin_bus
+rect metal4 2.0 7.8 2.4 [expr {$vin_bus + 0.2}]
+rect metal4 -3.7 7.8 2.4 8.2
+rect metal4 -3.7 [expr {$plate_high + 0.5}] -3.3 8.2
+via via3 -2.2 $vin_bus
+rect metal4 -2.4 [expr {$vin_bus - 0.2}] -2.0 [expr {$vin_bus + 0.2}]
+via via4 -2.2 $vin_bus
+rect metal5 -2.45 [expr {$vin_bus - 0.25}] 3.75 [expr {$vin_bus + 0.25}]
+rect metal5 3.25 [expr {$plate_high + 0.25}] 3.75 [expr {$vin_bus + 0.25}]
+via via4 3.5 [expr {$plate_high + 0.5}]
+
 # Clock feeds
 # Each pin drops on Metal2 and jogs to the centre line before it meets its
 # Metal3 trunk, so that both halves of a trunk are driven alike.

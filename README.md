@@ -68,7 +68,7 @@ The spectrum above is still the one of the first cut (`make spectrum` on the sch
 
 ## Sampling core
 
-The clock generator, the sampling switches and the CDAC unit array are drawn as one cell, `sampling_core`, by the Magic scripts in `layout/` (one per block and one that stacks them). The array interleaves both sides' 1.6 um MIM units about a common centre inside a ring of dummies, the switches of the two sides are mirror images, and CKN and CKP run straight down to two equal trunks at the switch gates. Every converter bench simulates the netlist that Magic extracts from this cell (capacitance only). The blocks outside it (DAC switches, comparator, buffer) are simulated from their schematics with estimated wire loads.
+The clock generator, the sampling switches and the CDAC unit array are drawn as one cell, `sampling_core`, by the Magic scripts in `layout/` (one per block and one that stacks them). The array interleaves both sides' 1.6 um MIM units about a common centre inside a ring of dummies, the switches of the two sides are mirror images, each with a plate pair that couples the other side's input to its top plate as much as its own off switches couple its own, and CKN and CKP run straight down to two equal trunks at the switch gates. Every converter bench simulates the netlist that Magic extracts from this cell (capacitance only). The blocks outside it (DAC switches, comparator, buffer) are simulated from their schematics with estimated wire loads.
 
 ![Drawn sampling core](doc/sampling_core.png)
 

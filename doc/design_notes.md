@@ -23,6 +23,7 @@ Each failure met while designing is kept here with its cause and fix, block by b
 | Failure | Cause | Fix |
 |---|---|---|
 | `thd` read -50.4 dBc at ss_cold against -56 dBc, with -71 to -77 dBc at the other corners. | At ss_cold the gain group returned from the input to VCM between 2.4 and 2.9 ns after the sampling edge, so the read at 2.6 ns caught it half-way (-73.8 dBc at 1.0 ns, -67.4 dBc at 4.0 ns). SMP fell 963 ps after CKN because the hv PMOS of the CKN sense inverter pulls up with only VDD of gate drive. | The sense PMOS grew from 1 to 8 um (SMP now falls 506 ps after CKN at ss_cold, and skew fell to 8.3 ps), SMP drives the gain group's VCM NOR directly instead of through two inverters, and its VCM switch grew from 1 to 2 um. `thd` then read -71.5 dBc at ss_cold and -71.8 dBc at tt. |
+| `thd` read -52.3 dBc at sf_hot on the extracted core against -56 dBc, with -66.7 to -76.4 dBc at the other corners. | At sf_hot CKN falls 1.74 ns after CLKS on the extracted core and SMP 2.19 ns after it, so the gain groups' return to VCM began about 0.3 ns before the read at 2.6 ns. Through its 2 um VCM switch at L 0.3 um the bus of group 4 settled with a tau near 0.2 ns, and the kick that the gain groups' buses coupled into those of groups 5 and 3 recovered through switches of 1 and 0.5 um. The same held samples read -69.6 dBc at 1.5 ns (still tracking), -52.3 dBc at 2.6 ns and -69.4 dBc at 4.0 ns. | Three attempts on the VCM switches, each first in a copy of the deck cut to seven samples: (1) the gain groups' switches at 5 um and L 0.3 um with 3 um NOR pull-ups left the held differential 4 to 13 mV from its settled value at 2.6 ns; (2) every VCM switch at L 0.13 um, with 6 and 4 um in groups 4 and 2, left 4 to 12 mV; (3) L 0.13 um with 3, 4, 12, 2, 6 and 1 um from group 6 down, 1 um in the termination group and each group's NOR sized with its switches read -64.2 dBc over the whole bench at sf_hot, and -65.2 dBc with the neutralizers of the drawn core below. A set twice as wide in groups 6 to 1 read -67.8 dBc and was not taken, because the third meets the row with 9 dB to spare at less load on VCM. `thd` now reads -69.6 dBc at tt and -66.7 dBc at ss_cold. |
 
 ### Comparator and buffer
 
@@ -65,6 +66,7 @@ Each failure met while designing is kept here with its cause and fix, block by b
 | Skew on the extracted core read -9.5 ps at tt and -15.3 ps at ff_hot (CKP early). | The drawn devices carry junction areas that the schematic's did not, and the drawn loads of CKN and CKP differ by 8 fF. | The first CKP pull-down XP1_N was trimmed from 5 to 4.25 um, which puts every corner within 6 ps. A weaker CKP driver (60 um) moved CKP earlier still, because it loads p_first less. |
 | LVS of the core failed after a clkgen resize. | The core script named clkgen's input pins by fixed places, and the resize moved them. | clkgen's script writes its pin places to `build/layout/clkgen.pins`, which the core script reads. |
 | `dc_levels` on the extracted core read 1.75 LSB at tt, with the level at +0.5625 V two codes low and the level 2.5 LSB inside the lower end 1.5 codes high. | The bench stepped its input 10.5 ns after each sampling edge, during the conversion. Through the off switches' drain-source coupling (the extracted TOPP-to-VINP coupling is 1.66 fF in sampsw alone) the 1.15 V step from +0.5625 V to the lower end level moved the held differential by 6.6 mV during that conversion. | Each step now falls 52 ns after its sampling edge, while the switches track. The feedthrough remains for a moving input, and `convert` carries it. |
+| `convert` read 43.1 dB of SNDR at tt on the extracted core against 44 dB (48.7 dB on the schematic of the first cut). | The input moves during the conversion, and the off switches' source and drain strips couple each input to its own top plate by 1.66 fF. The same converter read 48.0 dB with the tone at 6.75 MHz, which falls in the same bin, and in `thd` at tt the held differential drifted by 5.29 mV per volt of input change after the hold. Capacitors of 1.66 fF from each input to the other side's top plate, added in a copy of that deck, took the drift to -0.01 mV/V. | sampsw draws that neutralizer on each side: a Metal4 plate of the other side's input under a Metal5 plate of the top plate, sized by extracting to 1.64 and 1.67 fF against the strips' 1.70 and 1.68 fF. The drift is 0.11 mV/V at sf_hot on the extracted core, and `convert` reads 47.5 dB at tt (43.1 dB before). The plates add 2 fF to each top plate, and the reach that `cdac_cap` computes fell by 4.5 to 5.6 mV (table below). |
 
 ### Sequencer
 
@@ -133,13 +135,13 @@ The final `.ci/run` of this issue, on a clean clone of commit 561c7bf, took 79 m
 | Corner | Netlist | Ct (fF) | Cx (fF) | Cp (fF) | Reach (V) | Worst group weight error (LSB) |
 |---|---|---|---|---|---|---|
 | tt | schematic | 262.1 | 41.0 | 23.2 | 0.638 | 0 |
-| tt | extracted | 280.2 | 44.2 | 32.9 | 0.620 | 0.66 |
+| tt | extracted | 280.2 | 44.2 | 35.0 | 0.616 | 0.66 |
 | ss_cold | schematic | 286.7 | 44.8 | 23.7 | 0.643 | 0 |
-| ss_cold | extracted | 304.7 | 48.0 | 33.2 | 0.626 | 0.60 |
+| ss_cold | extracted | 304.7 | 48.0 | 35.3 | 0.621 | 0.60 |
 | ff_hot | schematic | 237.7 | 37.1 | 22.3 | 0.635 | 0 |
-| ff_hot | extracted | 255.7 | 40.4 | 32.0 | 0.616 | 0.72 |
+| ff_hot | extracted | 255.7 | 40.4 | 34.0 | 0.610 | 0.72 |
 
-The drawn routes add about 18 fF to each side's Ct (the bus wiring under the units) and 9.7 fF to Cp. At tt the extracted groups 6 to 0 weigh 139.4, 69.9, 35.0, 17.7, 9.2, 4.5 and 4.4 fF, so the 32-unit group is 0.17 of a unit light against the whole side. The reach that `cdac_cap` computes runs about 20 mV above what the converter shows: `dc_levels` reads a gain error of -3.1% at tt on the schematic (reach 0.619 V) and -0.2% on the extracted core (0.601 V) before the input steps were moved, and -1.0% at ss_cold and +0.8% at ff_hot after. The side's 280 fF at tt stays under the 300 fF of the row `cdac_size`.
+The extracted rows are from `signoff sim signoff/cedfold.toml cdac_cap --corner tt,ss_cold,ff_hot` with the neutralizers drawn (before them Cp read 32.9, 33.2 and 32.0 fF and the reach 0.620, 0.626 and 0.616 V). The drawn routes add about 18 fF to each side's Ct (the bus wiring under the units) and 11.8 fF to Cp, 2 fF of it the neutralizers. At tt the extracted groups 6 to 0 weigh 139.4, 69.9, 35.0, 17.7, 9.2, 4.5 and 4.4 fF, so the 32-unit group is 0.17 of a unit light against the whole side. The reach that `cdac_cap` computes runs about 20 mV above what the converter shows: `dc_levels` reads a gain error of -3.1% at tt on the schematic (reach 0.619 V) and -0.2% on the extracted core (0.601 V) before the input steps were moved, and -1.0% at ss_cold and +0.8% at ff_hot after. The side's 280 fF at tt stays under the 300 fF of the row `cdac_size`.
 
 ### Simulation rate of the whole converter with the extracted core
 
@@ -165,7 +167,7 @@ Extracted figures are from the sign-off run of the final `.ci/run` on a clean cl
 | sf_hot | 3.3 | 14.6 | -52.3 | -70.1 |
 | fs_cold | 0.5 | 10.6 | -66.7 | -69.3 |
 
-Over 20 mismatch seeds at tt the extracted skew reaches 2.0 ps. The CKP chain is trimmed on the extracted core, so the schematic now reads up to 15 ps. THD misses its row at sf_hot on the extracted core (pending row `thd`), which the schematic did not show. That corner has the slowest lv NMOS at 125 C, and the drawn bottom-plate buses couple up to 60 fF to each other, so a bus that the gain groups' return to VCM kicks may not be back by the 2.6 ns read through its 0.5 um VCM switch. This is a suspect, not a result of a run.
+Over 20 mismatch seeds at tt the extracted skew reaches 2.0 ps. The CKP chain is trimmed on the extracted core, so the schematic now reads up to 15 ps. THD missed its row at sf_hot on the extracted core, which the schematic did not show; its cause and fix are under held-sample distortion above.
 
 ### Crossings of the ranges
 
@@ -184,7 +186,7 @@ Over 20 mismatch seeds at tt the extracted skew reaches 2.0 ps. The CKP chain is
 | cmbuf_headroom | at least 0 mV | 133 | 233 | ff_hot_low (least) |
 | reach | at least 0.6 V | 0.613 | 0.628 | ss_cold_bcs (least) |
 
-An earlier run on the schematic core, before the CKP chain was trimmed for the drawn core, read a CKP rise of 104.5 ps at shifter_strong and a skew of 20.7 ps there. The drawn and trimmed core meets both. The hv excess is the pending row `hv_excess`. The ckn_fall of 99.7 ps at ss_hot leaves 0.3 ps of margin.
+An earlier run on the schematic core, before the CKP chain was trimmed for the drawn core, read a CKP rise of 104.5 ps at shifter_strong and a skew of 20.7 ps there. The drawn and trimmed core meets both. The hv excess is the pending row `hv_excess`. The ckn_fall of 99.7 ps at ss_hot leaves 0.3 ps of margin. These crossings ran before the neutralizers and the wider VCM switches (held-sample distortion and drawn core above) and were not run again after them.
 
 ### Planted layout faults
 
