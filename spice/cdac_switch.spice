@@ -86,7 +86,7 @@ XS2N STATE SB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 * SP granted: P side to VSS, N side to VREF. SN granted: the reverse. Neither:
 * both at VCM, unless HOLD is high (the gain group while tracking).
 .subckt cdac_group EN DECRP DECRN RSTB HOLD BP BN STATE VREF VCM VDD VSS
-+ wss=0.5u wcm=0.5u wref=0.5u wpo=0.6u wno=0.3u wnor=1.2u wnorn=0.3u
++ wss=0.5u wcm=0.5u wref=0.5u wpo=0.6u wno=0.3u wnor=1.2u wnorn=0.3u lcm=0.3u
 XARB EN DECRP DECRN RSTB SP SN VDD VSS cdac_arbiter wpo={wpo} wno={wno}
 XST SP STATE VDD VSS cdac_state
 
@@ -109,14 +109,14 @@ XPSS BP SP VSS VSS sg13_lv_nmos w={wss} l=0.13u
 * VREF at mid-rail: L of 0.5 um, because short lv devices lose 2.7 times the conductance at ss_cold
 XPRN BP SN VREF VSS sg13_lv_nmos w={wref} l=0.5u
 XPRP BP SNB VREF VDD sg13_lv_pmos w={wref} l=0.5u
-* VCM at L of 0.13 um: the gain group's return must settle by the 2.6 ns read at sf_hot
-XPCM BP CM VCM VSS sg13_lv_nmos w={wcm} l=0.13u
+* VCM at L of 0.13 um where a group must settle by the 2.6 ns read at sf_hot (lcm), 0.3 um elsewhere
+XPCM BP CM VCM VSS sg13_lv_nmos w={wcm} l={lcm}
 
 * N side switches
 XNSS BN SN VSS VSS sg13_lv_nmos w={wss} l=0.13u
 XNRN BN SP VREF VSS sg13_lv_nmos w={wref} l=0.5u
 XNRP BN SPB VREF VDD sg13_lv_pmos w={wref} l=0.5u
-XNCM BN CM VCM VSS sg13_lv_nmos w={wcm} l=0.13u
+XNCM BN CM VCM VSS sg13_lv_nmos w={wcm} l={lcm}
 .ends cdac_group
 
 * Termination group
@@ -133,9 +133,9 @@ XINN SNB SN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * switches
 XPSS BP SP VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XPCM BP SPB VCM VSS sg13_lv_nmos w=1u l=0.13u $ its bus is kicked by the gain groups' return
+XPCM BP SPB VCM VSS sg13_lv_nmos w=0.5u l=0.3u
 XNSS BN SN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XNCM BN SNB VCM VSS sg13_lv_nmos w=1u l=0.13u
+XNCM BN SNB VCM VSS sg13_lv_nmos w=0.5u l=0.3u
 .ends cdac_term
 
 .subckt cdac_switch BP6 BP5 BP4 BP3 BP2 BP1 BP0 BN6 BN5 BN4 BN3 BN2 BN1 BN0
@@ -148,23 +148,26 @@ XRN RSTB RST VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * groups of 32 16 8 4 2 1 units; switch widths scale with the group down to 0.5 um
 * VCM switches: at sf_hot CKN falls 1.74 ns after CLKS on the extracted core and SMP
-* 0.45 ns later, so the gain groups' return and the kick that their buses couple into
-* the others (up to 60 fF a bus) have about 0.35 ns to settle before the 2.6 ns read
+* 0.45 ns later, so the gain groups' return, and the kick that their buses couple into
+* the others (up to 60 fF a bus), have about 0.35 ns to settle before the 2.6 ns read.
+* The gain groups and group 5, the largest that their kick reaches, take short wide
+* switches. Wider switches in groups 6, 3 and 1 as well cost 0.8% of reach at ff_hot
+* (design notes).
 * 32 units: 8 um VREF gate for about 3 kohm at ss_cold, settling tau near 0.2 ns
 XG6 EN6 DECRP DECRN RSTB VSS BP6 BN6 STATE6 VREF VCM VDD VSS cdac_group
-+ wss=2u wcm=3u wref=8u wpo=3u wno=1.5u wnor=2u wnorn=1u
++ wss=2u wcm=2u wref=8u wpo=3u wno=1.5u
 XG5 EN5 DECRP DECRN RSTB VSS BP5 BN5 STATE5 VREF VCM VDD VSS cdac_group
-+ wss=1u wcm=4u wref=4u wpo=1.6u wno=0.8u wnor=2u wnorn=1u
++ wss=1u wcm=4u wref=4u wpo=1.6u wno=0.8u wnor=2u wnorn=1u lcm=0.13u
 * 8 units, in the gain group, whose VCM NOR takes SMP as its input gate
 * VCM switch of 12 um: the return from the input to VCM settles with a tau near 70 ps at sf_hot
 XG4 EN4 DECRP DECRN RSTB SMP BP4 BN4 STATE4 VREF VCM VDD VSS cdac_group
-+ wss=0.5u wcm=12u wref=2u wpo=1u wno=0.5u wnor=6u wnorn=2u
++ wss=0.5u wcm=12u wref=2u wpo=1u wno=0.5u wnor=6u wnorn=2u lcm=0.13u
 XG3 EN3 DECRP DECRN RSTB VSS BP3 BN3 STATE3 VREF VCM VDD VSS cdac_group
-+ wss=0.5u wcm=2u wref=1u wpo=0.6u wno=0.3u wnor=1.2u wnorn=0.6u
++ wss=0.5u wcm=0.5u wref=1u wpo=0.6u wno=0.3u
 * 2 units, also in the gain group, its VCM switch sized for the bus coupling
 XG2 EN2 DECRP DECRN RSTB SMP BP2 BN2 STATE2 VREF VCM VDD VSS cdac_group
-+ wss=0.5u wcm=6u wref=0.5u wpo=0.6u wno=0.3u wnor=4u wnorn=1.5u
++ wss=0.5u wcm=6u wref=0.5u wpo=0.6u wno=0.3u wnor=4u wnorn=1.5u lcm=0.13u
 XG1 EN1 DECRP DECRN RSTB VSS BP1 BN1 STATE1 VREF VCM VDD VSS cdac_group
-+ wss=0.5u wcm=1u wref=0.5u wpo=0.6u wno=0.3u
++ wss=0.5u wcm=0.5u wref=0.5u wpo=0.6u wno=0.3u
 XG0 EN0 DECRP DECRN RSTB BP0 BN0 STATE0 VCM VDD VSS cdac_term
 .ends cdac_switch

@@ -23,7 +23,8 @@ Each failure met while designing is kept here with its cause and fix, block by b
 | Failure | Cause | Fix |
 |---|---|---|
 | `thd` read -50.4 dBc at ss_cold against -56 dBc, with -71 to -77 dBc at the other corners. | At ss_cold the gain group returned from the input to VCM between 2.4 and 2.9 ns after the sampling edge, so the read at 2.6 ns caught it half-way (-73.8 dBc at 1.0 ns, -67.4 dBc at 4.0 ns). SMP fell 963 ps after CKN because the hv PMOS of the CKN sense inverter pulls up with only VDD of gate drive. | The sense PMOS grew from 1 to 8 um (SMP now falls 506 ps after CKN at ss_cold, and skew fell to 8.3 ps), SMP drives the gain group's VCM NOR directly instead of through two inverters, and its VCM switch grew from 1 to 2 um. `thd` then read -71.5 dBc at ss_cold and -71.8 dBc at tt. |
-| `thd` read -52.3 dBc at sf_hot on the extracted core against -56 dBc, with -66.7 to -76.4 dBc at the other corners. | At sf_hot CKN falls 1.74 ns after CLKS on the extracted core and SMP 2.19 ns after it, so the gain groups' return to VCM began about 0.3 ns before the read at 2.6 ns. Through its 2 um VCM switch at L 0.3 um the bus of group 4 settled with a tau near 0.2 ns, and the kick that the gain groups' buses coupled into those of groups 5 and 3 recovered through switches of 1 and 0.5 um. The same held samples read -69.6 dBc at 1.5 ns (still tracking), -52.3 dBc at 2.6 ns and -69.4 dBc at 4.0 ns. | Three attempts on the VCM switches, each first in a copy of the deck cut to seven samples: (1) the gain groups' switches at 5 um and L 0.3 um with 3 um NOR pull-ups left the held differential 4 to 13 mV from its settled value at 2.6 ns; (2) every VCM switch at L 0.13 um, with 6 and 4 um in groups 4 and 2, left 4 to 12 mV; (3) L 0.13 um with 3, 4, 12, 2, 6 and 1 um from group 6 down, 1 um in the termination group and each group's NOR sized with its switches read -64.2 dBc over the whole bench at sf_hot, and -65.2 dBc with the neutralizers of the drawn core below. A set twice as wide in groups 6 to 1 read -67.8 dBc and was not taken, because the third meets the row with 9 dB to spare at less load on VCM. `thd` now reads -69.6 dBc at tt and -66.7 dBc at ss_cold. |
+| `thd` read -52.3 dBc at sf_hot on the extracted core against -56 dBc, with -66.7 to -76.4 dBc at the other corners. | At sf_hot CKN falls 1.74 ns after CLKS on the extracted core and SMP 2.19 ns after it, so the gain groups' return to VCM began about 0.3 ns before the read at 2.6 ns. Through its 2 um VCM switch at L 0.3 um the bus of group 4 settled with a tau near 0.2 ns, and the kick that the gain groups' buses coupled into those of groups 5 and 3 recovered through switches of 1 and 0.5 um. The same held samples read -69.6 dBc at 1.5 ns (still tracking), -52.3 dBc at 2.6 ns and -69.4 dBc at 4.0 ns. | Three attempts on the VCM switches, each first in a copy of the deck cut to seven samples: (1) the gain groups' switches at 5 um and L 0.3 um with 3 um NOR pull-ups left the held differential 4 to 13 mV from its settled value at 2.6 ns; (2) every VCM switch at L 0.13 um, with 6 and 4 um in groups 4 and 2, left 4 to 12 mV; (3) L 0.13 um with 3, 4, 12, 2, 6 and 1 um from group 6 down, 1 um in the termination group and each group's NOR sized with its switches read -64.2 dBc over the whole bench at sf_hot, and -65.2 dBc with the neutralizers of the drawn core below. A set twice as wide in groups 6 to 1 read -67.8 dBc. The third set cost reach at ff_hot (below), so the switches of groups 6, 3 and 1 and of the termination group went back to their first sizes: with the gain groups (12 and 6 um) and group 5 (4 um) alone at L 0.13 um, `thd` reads -64.2 dBc at sf_hot (a copy of the bench's deck with the neutralizers; the gain groups alone read -63.0 dBc). The final run's figures are in the table of skew and held-sample THD below. |
+| The CI run of commit 45c3d55 read `dc_ends` 1.88 LSB at ff_hot against 1.5 LSB, with both end levels at codes 0 and 255 and a gain error of +3.1%. | Each of two changes of that commit cost about 1% of reach at ff_hot: `dc_levels` read a gain error of +1.87% with the neutralizers and the VCM switches before it, and +1.99% with the new VCM switches and the layout before it (+0.8% before both). A scratch copy of `dc_levels` cut to the two levels of +-0.5625 V at ff_hot read codes 4 and 251 with the third set of VCM switches above, 4 and 251 with the same widths at L 0.3 um, and 5 and 250 with the first sizes in groups 6, 3 and 1 whatever the sizes of the gain groups and group 5. The wider switches in groups 6, 3 and 1 are the cost. A suspect, not shown by a run: they return the buses that a moving group kicks through the bus coupling before the comparison, where the slower ones left the kick adding to the step. | Groups 6, 3 and 1 and the termination group keep their first VCM switches (held-sample distortion above). |
 
 ### Comparator and buffer
 
