@@ -25,6 +25,7 @@ Each failure met while designing is kept here with its cause and fix, block by b
 | `thd` read -50.4 dBc at ss_cold against -56 dBc, with -71 to -77 dBc at the other corners. | At ss_cold the gain group returned from the input to VCM between 2.4 and 2.9 ns after the sampling edge, so the read at 2.6 ns caught it half-way (-73.8 dBc at 1.0 ns, -67.4 dBc at 4.0 ns). SMP fell 963 ps after CKN because the hv PMOS of the CKN sense inverter pulls up with only VDD of gate drive. | The sense PMOS grew from 1 to 8 um (SMP now falls 506 ps after CKN at ss_cold, and skew fell to 8.3 ps), SMP drives the gain group's VCM NOR directly instead of through two inverters, and its VCM switch grew from 1 to 2 um. `thd` then read -71.5 dBc at ss_cold and -71.8 dBc at tt. |
 | `thd` read -52.3 dBc at sf_hot on the extracted core against -56 dBc, with -66.7 to -76.4 dBc at the other corners. | At sf_hot CKN falls 1.74 ns after CLKS on the extracted core and SMP 2.19 ns after it, so the gain groups' return to VCM began about 0.3 ns before the read at 2.6 ns. Through its 2 um VCM switch at L 0.3 um the bus of group 4 settled with a tau near 0.2 ns, and the kick that the gain groups' buses coupled into those of groups 5 and 3 recovered through switches of 1 and 0.5 um. The same held samples read -69.6 dBc at 1.5 ns (still tracking), -52.3 dBc at 2.6 ns and -69.4 dBc at 4.0 ns. | Three attempts on the VCM switches, each first in a copy of the deck cut to seven samples: (1) the gain groups' switches at 5 um and L 0.3 um with 3 um NOR pull-ups left the held differential 4 to 13 mV from its settled value at 2.6 ns; (2) every VCM switch at L 0.13 um, with 6 and 4 um in groups 4 and 2, left 4 to 12 mV; (3) L 0.13 um with 3, 4, 12, 2, 6 and 1 um from group 6 down, 1 um in the termination group and each group's NOR sized with its switches read -64.2 dBc over the whole bench at sf_hot, and -65.2 dBc with the neutralizers of the drawn core below. A set twice as wide in groups 6 to 1 read -67.8 dBc. The third set cost reach at ff_hot (below), so the switches of groups 6, 3 and 1 and of the termination group went back to their first sizes: with the gain groups (12 and 6 um) and group 5 (4 um) alone at L 0.13 um, `thd` reads -64.2 dBc at sf_hot (a copy of the bench's deck with the neutralizers; the gain groups alone read -63.0 dBc). The final run's figures are in the table of skew and held-sample THD below. |
 | The CI run of commit 45c3d55 read `dc_ends` 1.88 LSB at ff_hot against 1.5 LSB, with both end levels at codes 0 and 255 and a gain error of +3.1%. | Each of two changes of that commit cost about 1% of reach at ff_hot: `dc_levels` read a gain error of +1.87% with the neutralizers and the VCM switches before it, and +1.99% with the new VCM switches and the layout before it (+0.8% before both). A scratch copy of `dc_levels` cut to the two levels of +-0.5625 V at ff_hot read codes 4 and 251 with the third set of VCM switches above, 4 and 251 with the same widths at L 0.3 um, and 5 and 250 with the first sizes in groups 6, 3 and 1 whatever the sizes of the gain groups and group 5. The wider switches in groups 6, 3 and 1 are the cost. A suspect, not shown by a run: they return the buses that a moving group kicks through the bus coupling before the comparison, where the slower ones left the kick adding to the step. | Groups 6, 3 and 1 and the termination group keep their first VCM switches (held-sample distortion above). |
+| In the same CI run `dc_levels` stopped at tt with mismatch sample 7 at 742.7 ns: ngspice reported 'Timestep too small' with its cause unrecorded. | Not analysed; it came with the third set of VCM switches. | With the final switches the same sample ran through (`signoff sim signoff/cedfold.toml dc_levels --corner tt --samples 7`: 0.85 LSB worst over the seven samples). The instant and the seed are kept here in case it returns. |
 
 ### Comparator and buffer
 
@@ -123,7 +124,7 @@ A 0.2 us run of `dc_levels` at tt, alone on one core, with reltol=1e-4 and Gear 
 
 The benches keep Gear and reltol=1e-4, which the kit's MOS models need to avoid 'timestep too small', and set `xtrtol=7`. These runs used a stand-in buffer in a scratch copy, not the `cmbuf` that the design holds. With the design's blocks, `convert` at tt (4.33 us) took 994 s and `dc_levels` at ss_cold (1.39 us) 297 s, 3.8 and 3.6 CPU minutes per simulated us, with four to five runs sharing the machine.
 
-The final `.ci/run` of this issue, on a clean clone of commit 561c7bf, took 79 min 28 s of wall time on 8 cores and 458 CPU minutes, against the 30-minute aim, and ended SIGNOFF FAIL on `convert` at tt (43.1 dB against 44 dB). Its sign-off spec check took 4680 s, and its last bench was `convert` at tt (4.33 us of the extracted core, about 40 CPU minutes). The 20 mismatch seeds of `dc_levels` (about 13 CPU minutes each) and `convert` set it. A whole `.ci/run` on a clean clone of commit cf8a11f took 33 min 18 s of wall time on 8 cores and 180 CPU minutes. Its sign-off spec check took 1954 s, and its longest bench, `convert` at tt, took 804 s.
+A `.ci/run` on a clean clone of commit 6f7e584 started at 23:48 and was still running `convert` at tt (3.6 of its 4.33 us) after 81 minutes, when these notes were last written; its wall time is not recorded. A `.ci/run` on a clean clone of commit 45c3d55 ended SIGNOFF FAIL on `dc_ends` (design notes above) in about 84 minutes. The `.ci/run` on a clean clone of commit 561c7bf, took 79 min 28 s of wall time on 8 cores and 458 CPU minutes, against the 30-minute aim, and ended SIGNOFF FAIL on `convert` at tt (43.1 dB against 44 dB). Its sign-off spec check took 4680 s, and its last bench was `convert` at tt (4.33 us of the extracted core, about 40 CPU minutes). The 20 mismatch seeds of `dc_levels` (about 13 CPU minutes each) and `convert` set it. A whole `.ci/run` on a clean clone of commit cf8a11f took 33 min 18 s of wall time on 8 cores and 180 CPU minutes. Its sign-off spec check took 1954 s, and its longest bench, `convert` at tt, took 804 s.
 
 ### Power while converting
 
@@ -158,7 +159,7 @@ The arbiters of the seven groups more than double the transistor count of `cdac_
 
 ### Skew and held-sample THD, extracted against schematic
 
-Extracted figures are from the sign-off run of the final `.ci/run` on a clean clone of commit 561c7bf, which the README's table names (an earlier run of the same circuits at commit fdd0e59 read the same figures). Schematic figures are from `signoff sim signoff/cedfold.toml BENCH --corner CORNER --schematic`: skew with the final netlist, THD with the netlist before the 4.25 um trim of XP1_N (THD at ss_cold was not run on the schematic in this issue).
+Extracted figures are from the sign-off run of the `.ci/run` on a clean clone of commit 561c7bf, before the VCM switches and neutralizers of commits 45c3d55 and 6f7e584; the `.ci/run` of 6f7e584 reads held-sample THD of -69.5 (tt), -68.5 (ss_cold), -75.8 (ff_hot), -64.2 (sf_hot) and -68.3 dBc (fs_cold), and the same skews as this table, which the README's table names (an earlier run of the same circuits at commit fdd0e59 read the same figures). Schematic figures are from `signoff sim signoff/cedfold.toml BENCH --corner CORNER --schematic`: skew with the final netlist, THD with the netlist before the 4.25 um trim of XP1_N (THD at ss_cold was not run on the schematic in this issue).
 
 | Corner | Skew, extracted (ps) | Skew, schematic (ps) | THD, extracted (dBc) | THD, schematic (dBc) |
 |---|---|---|---|---|
