@@ -159,7 +159,7 @@ The arbiters of the seven groups more than double the transistor count of `cdac_
 
 ### Skew and held-sample THD, extracted against schematic
 
-Extracted figures are from the sign-off run of the `.ci/run` on a clean clone of commit 561c7bf, before the VCM switches and neutralizers of commits 45c3d55 and 6f7e584; the `.ci/run` of 6f7e584 reads held-sample THD of -69.5 (tt), -68.5 (ss_cold), -75.8 (ff_hot), -64.2 (sf_hot) and -68.3 dBc (fs_cold), and the same skews as this table, which the README's table names (an earlier run of the same circuits at commit fdd0e59 read the same figures). Schematic figures are from `signoff sim signoff/cedfold.toml BENCH --corner CORNER --schematic`: skew with the final netlist, THD with the netlist before the 4.25 um trim of XP1_N (THD at ss_cold was not run on the schematic in this issue).
+Extracted figures are from the sign-off run of the `.ci/run` on a clean clone of commit 561c7bf, before the VCM switches and neutralizers of commits 45c3d55 and 6f7e584; the `.ci/run` of 6f7e584 reads held-sample THD of -69.5 (tt), -68.5 (ss_cold), -75.8 (ff_hot), -64.2 (sf_hot) and -68.3 dBc (fs_cold), and skews within 0.1 ps of this table, which the README's table names (an earlier run of the same circuits at commit fdd0e59 read the same figures). Schematic figures are from `signoff sim signoff/cedfold.toml BENCH --corner CORNER --schematic`: skew with the final netlist, THD with the netlist before the 4.25 um trim of XP1_N (THD at ss_cold was not run on the schematic in this issue).
 
 | Corner | Skew, extracted (ps) | Skew, schematic (ps) | THD, extracted (dBc) | THD, schematic (dBc) |
 |---|---|---|---|---|
