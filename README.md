@@ -30,11 +30,11 @@ One LSB is 4.6875 mV differential. After PD is released, VALID is withheld for f
 
 ## Results
 
-Every figure below, unless its row says otherwise, comes from the sign-off run (`signoff run signoff/cedfold.toml`) inside one `.ci/run` on a clean clone of commit 6f7e584, read from the finished benches' run folders while `convert` at tt and the planted faults were still running: that run had not ended, and so had given no verdict, when this table was written. The run before it, on commit 45c3d55, ended SIGNOFF FAIL on `dc_ends` at ff_hot (1.88 LSB), which 6f7e584 mends. The sampling core is simulated from its extracted netlist (capacitance only) in every bench that holds it, and the DAC switches, comparator and buffer from their schematics. The corners are tt (tt, 1.20 V, 3.3 V, 27 C), ss_cold (ss, 1.08 V, 3.0 V, -40 C, passives wcs), ff_hot (ff, 1.32 V, 3.6 V, 125 C, passives bcs), sf_hot (sf, 1.08 V, 3.0 V, 125 C) and fs_cold (fs, 1.08 V, 3.0 V, -40 C). The same run signed off the drawn core alone (`signoff/sampling_core.toml`: DRC, LVS and skew at tt, ss_cold and ff_hot) with SIGNOFF PASS.
+Every figure below, unless its row says otherwise, comes from the sign-off run (`signoff run signoff/cedfold.toml`) inside one `.ci/run` on a clean clone of commit 6f7e584, which ended SIGNOFF OPEN: everything that failed is in `signoff/pending`, and `.ci/run` passed. The run before it, on commit 45c3d55, ended SIGNOFF FAIL on `dc_ends` at ff_hot (1.88 LSB), which 6f7e584 mends. The sampling core is simulated from its extracted netlist (capacitance only) in every bench that holds it, and the DAC switches, comparator and buffer from their schematics. The corners are tt (tt, 1.20 V, 3.3 V, 27 C), ss_cold (ss, 1.08 V, 3.0 V, -40 C, passives wcs), ff_hot (ff, 1.32 V, 3.6 V, 125 C, passives bcs), sf_hot (sf, 1.08 V, 3.0 V, 125 C) and fs_cold (fs, 1.08 V, 3.0 V, -40 C). The same run signed off the drawn core alone (`signoff/sampling_core.toml`: DRC, LVS and skew at tt, ss_cold and ff_hot) with SIGNOFF PASS.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
-| SNDR, whole converter, 70.75 MHz at -1 dBFS, 64 codes | at least 44 dB | 47.5 dB | tt | extracted core | met in `signoff sim signoff/cedfold.toml convert --corner tt` on commit 45c3d55, whose VCM switches were wider in groups 6, 3 and 1; the run of 6f7e584 had not given it yet |
+| SNDR, whole converter, 70.75 MHz at -1 dBFS, 64 codes | at least 44 dB | 49.0 dB | tt | extracted core | met |
 | Held-sample THD, 70.75 MHz at -1 dBFS | at most -56 dBc | -64.2 dBc | sf_hot | extracted core | met; -68.3 to -75.8 dBc at the other corners |
 | NMOS-to-PMOS turn-off skew | at most 20 ps | 5.9 ps | ss_cold | extracted core | met |
 | Skew over 20 mismatch seeds | at most 20 ps | 2.1 ps | tt | extracted core | met |
@@ -64,7 +64,7 @@ The stretch row for THD (at most -62 dBc) is met at every corner. The hv devices
 
 ![Spectrum of 64 codes at tt](doc/convert_spectrum_tt.png)
 
-The spectrum above is still the one of the first cut (`make spectrum` on the schematic of commit 7107a39, 48.7 dB); it was not drawn again from the drawn core in this issue.
+The spectrum above is drawn from the codes of `convert` at tt in that run (49.0 dB).
 
 ## Sampling core
 

@@ -68,7 +68,7 @@ Each failure met while designing is kept here with its cause and fix, block by b
 | Skew on the extracted core read -9.5 ps at tt and -15.3 ps at ff_hot (CKP early). | The drawn devices carry junction areas that the schematic's did not, and the drawn loads of CKN and CKP differ by 8 fF. | The first CKP pull-down XP1_N was trimmed from 5 to 4.25 um, which puts every corner within 6 ps. A weaker CKP driver (60 um) moved CKP earlier still, because it loads p_first less. |
 | LVS of the core failed after a clkgen resize. | The core script named clkgen's input pins by fixed places, and the resize moved them. | clkgen's script writes its pin places to `build/layout/clkgen.pins`, which the core script reads. |
 | `dc_levels` on the extracted core read 1.75 LSB at tt, with the level at +0.5625 V two codes low and the level 2.5 LSB inside the lower end 1.5 codes high. | The bench stepped its input 10.5 ns after each sampling edge, during the conversion. Through the off switches' drain-source coupling (the extracted TOPP-to-VINP coupling is 1.66 fF in sampsw alone) the 1.15 V step from +0.5625 V to the lower end level moved the held differential by 6.6 mV during that conversion. | Each step now falls 52 ns after its sampling edge, while the switches track. The feedthrough remains for a moving input, and `convert` carries it. |
-| `convert` read 43.1 dB of SNDR at tt on the extracted core against 44 dB (48.7 dB on the schematic of the first cut). | The input moves during the conversion, and the off switches' source and drain strips couple each input to its own top plate by 1.66 fF. The same converter read 48.0 dB with the tone at 6.75 MHz, which falls in the same bin, and in `thd` at tt the held differential drifted by 5.29 mV per volt of input change after the hold. Capacitors of 1.66 fF from each input to the other side's top plate, added in a copy of that deck, took the drift to -0.01 mV/V. | sampsw draws that neutralizer on each side: a Metal4 plate of the other side's input under a Metal5 plate of the top plate, sized by extracting to 1.64 and 1.67 fF against the strips' 1.70 and 1.68 fF. The drift is 0.11 mV/V at sf_hot on the extracted core, and `convert` reads 47.5 dB at tt (43.1 dB before). The plates add 2 fF to each top plate, and the reach that `cdac_cap` computes fell by 4.5 to 5.6 mV (table below). |
+| `convert` read 43.1 dB of SNDR at tt on the extracted core against 44 dB (48.7 dB on the schematic of the first cut). | The input moves during the conversion, and the off switches' source and drain strips couple each input to its own top plate by 1.66 fF. The same converter read 48.0 dB with the tone at 6.75 MHz, which falls in the same bin, and in `thd` at tt the held differential drifted by 5.29 mV per volt of input change after the hold. Capacitors of 1.66 fF from each input to the other side's top plate, added in a copy of that deck, took the drift to -0.01 mV/V. | sampsw draws that neutralizer on each side: a Metal4 plate of the other side's input under a Metal5 plate of the top plate, sized by extracting to 1.64 and 1.67 fF against the strips' 1.70 and 1.68 fF. The drift is 0.11 mV/V at sf_hot on the extracted core, and `convert` reads 47.5 dB at tt with the third set of VCM switches below and 49.0 dB in the final CI run (43.1 dB before). The plates add 2 fF to each top plate, and the reach that `cdac_cap` computes fell by 4.5 to 5.6 mV (table below). |
 
 ### Sequencer
 
@@ -124,7 +124,7 @@ A 0.2 us run of `dc_levels` at tt, alone on one core, with reltol=1e-4 and Gear 
 
 The benches keep Gear and reltol=1e-4, which the kit's MOS models need to avoid 'timestep too small', and set `xtrtol=7`. These runs used a stand-in buffer in a scratch copy, not the `cmbuf` that the design holds. With the design's blocks, `convert` at tt (4.33 us) took 994 s and `dc_levels` at ss_cold (1.39 us) 297 s, 3.8 and 3.6 CPU minutes per simulated us, with four to five runs sharing the machine.
 
-A `.ci/run` on a clean clone of commit 6f7e584 started at 23:48 and was still running `convert` at tt (3.6 of its 4.33 us) after 81 minutes, when these notes were last written; its wall time is not recorded. A `.ci/run` on a clean clone of commit 45c3d55 ended SIGNOFF FAIL on `dc_ends` (design notes above) in about 84 minutes. The `.ci/run` on a clean clone of commit 561c7bf, took 79 min 28 s of wall time on 8 cores and 458 CPU minutes, against the 30-minute aim, and ended SIGNOFF FAIL on `convert` at tt (43.1 dB against 44 dB). Its sign-off spec check took 4680 s, and its last bench was `convert` at tt (4.33 us of the extracted core, about 40 CPU minutes). The 20 mismatch seeds of `dc_levels` (about 13 CPU minutes each) and `convert` set it. A whole `.ci/run` on a clean clone of commit cf8a11f took 33 min 18 s of wall time on 8 cores and 180 CPU minutes. Its sign-off spec check took 1954 s, and its longest bench, `convert` at tt, took 804 s.
+The final `.ci/run` of this issue, on a clean clone of commit 6f7e584, ended SIGNOFF OPEN; its `make check` took 5250 s (87.5 min) of wall time on 8 cores, against the 30-minute aim, set by `convert` at tt (49.0 dB) and the 20 mismatch seeds of `dc_levels` and `late_decision`. A `.ci/run` on a clean clone of commit 45c3d55 ended SIGNOFF FAIL on `dc_ends` (design notes above) in about 84 minutes. The `.ci/run` on a clean clone of commit 561c7bf, took 79 min 28 s of wall time on 8 cores and 458 CPU minutes, against the 30-minute aim, and ended SIGNOFF FAIL on `convert` at tt (43.1 dB against 44 dB). Its sign-off spec check took 4680 s, and its last bench was `convert` at tt (4.33 us of the extracted core, about 40 CPU minutes). The 20 mismatch seeds of `dc_levels` (about 13 CPU minutes each) and `convert` set it. A whole `.ci/run` on a clean clone of commit cf8a11f took 33 min 18 s of wall time on 8 cores and 180 CPU minutes. Its sign-off spec check took 1954 s, and its longest bench, `convert` at tt, took 804 s.
 
 ### Power while converting
 
