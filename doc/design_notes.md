@@ -124,7 +124,7 @@ A 0.2 us run of `dc_levels` at tt, alone on one core, with reltol=1e-4 and Gear 
 
 The benches keep Gear and reltol=1e-4, which the kit's MOS models need to avoid 'timestep too small', and set `xtrtol=7`. These runs used a stand-in buffer in a scratch copy, not the `cmbuf` that the design holds. With the design's blocks, `convert` at tt (4.33 us) took 994 s and `dc_levels` at ss_cold (1.39 us) 297 s, 3.8 and 3.6 CPU minutes per simulated us, with four to five runs sharing the machine.
 
-The final `.ci/run` of this issue, on a clean clone of commit 6f7e584, ended SIGNOFF OPEN; its `make check` took 5250 s (87.5 min) of wall time on 8 cores, against the 30-minute aim, set by `convert` at tt (49.0 dB) and the 20 mismatch seeds of `dc_levels` and `late_decision`. A `.ci/run` on a clean clone of commit 45c3d55 ended SIGNOFF FAIL on `dc_ends` (design notes above) in about 84 minutes. The `.ci/run` on a clean clone of commit 561c7bf, took 79 min 28 s of wall time on 8 cores and 458 CPU minutes, against the 30-minute aim, and ended SIGNOFF FAIL on `convert` at tt (43.1 dB against 44 dB). Its sign-off spec check took 4680 s, and its last bench was `convert` at tt (4.33 us of the extracted core, about 40 CPU minutes). The 20 mismatch seeds of `dc_levels` (about 13 CPU minutes each) and `convert` set it. A whole `.ci/run` on a clean clone of commit cf8a11f took 33 min 18 s of wall time on 8 cores and 180 CPU minutes. Its sign-off spec check took 1954 s, and its longest bench, `convert` at tt, took 804 s.
+The final `.ci/run` of this issue, on a clean clone of commit 6f7e584, ended SIGNOFF OPEN; its `make check` took 5250 s (87.5 min) of wall time on 8 cores, against the 30-minute aim, set by `convert` at tt (49.0 dB) the 20 mismatch seeds of `dc_levels` and the five corners of `late_decision`. A `.ci/run` on a clean clone of commit 45c3d55 ended SIGNOFF FAIL on `dc_ends` (design notes above) in about 84 minutes. The `.ci/run` on a clean clone of commit 561c7bf, took 79 min 28 s of wall time on 8 cores and 458 CPU minutes, against the 30-minute aim, and ended SIGNOFF FAIL on `convert` at tt (43.1 dB against 44 dB). Its sign-off spec check took 4680 s, and its last bench was `convert` at tt (4.33 us of the extracted core, about 40 CPU minutes). The 20 mismatch seeds of `dc_levels` (about 13 CPU minutes each) and `convert` set it. A whole `.ci/run` on a clean clone of commit cf8a11f took 33 min 18 s of wall time on 8 cores and 180 CPU minutes. Its sign-off spec check took 1954 s, and its longest bench, `convert` at tt, took 804 s.
 
 ### Power while converting
 
