@@ -146,12 +146,12 @@ XNCM BN SNB VCM VSS sg13_lv_nmos w=0.5u l=0.3u
 XRP RSTB RST VDD VDD sg13_lv_pmos w=2u l=0.13u
 XRN RSTB RST VSS VSS sg13_lv_nmos w=1u l=0.13u
 
-* groups of 32 16 8 4 2 1 units; switch widths scale with the group down to 0.5 um
+* groups of 32 16 8 4 2 1 units; VREF and VSS switch widths scale with the group down to 0.5 um
 * VCM switches: at sf_hot CKN falls 1.74 ns after CLKS on the extracted core and SMP
 * 0.45 ns later, so the gain groups' return, and the kick that their buses couple into
 * the others (up to 60 fF a bus), have about 0.35 ns to settle before the 2.6 ns read.
-* The gain groups and group 5, the largest that their kick reaches, take short wide
-* switches. Wider switches in groups 6, 3 and 1 as well cost 0.8% of reach at ff_hot
+* The gain groups and group 5, whose kicked bus left the largest differential error at
+* the read in the runs of the design notes, take short wide switches. Wider switches in groups 6, 3 and 1 as well cost 0.8% of reach at ff_hot
 * (design notes).
 * 32 units: 8 um VREF gate for about 3 kohm at ss_cold, settling tau near 0.2 ns
 XG6 EN6 DECRP DECRN RSTB VSS BP6 BN6 STATE6 VREF VCM VDD VSS cdac_group
