@@ -151,7 +151,8 @@ XRN RSTB RST VSS VSS sg13_lv_nmos w=1u l=0.13u
 * 0.45 ns later, so the gain groups' return, and the kick that their buses couple into
 * the others (up to 60 fF a bus), have about 0.35 ns to settle before the 2.6 ns read.
 * The gain groups and group 5, whose kicked bus left the largest differential error at
-* the read in the runs of the design notes, take short wide switches. Wider switches in groups 6, 3 and 1 as well cost 0.8% of reach at ff_hot
+* the read in scratch runs at sf_hot (7 mV between its sides at 2.6 ns), take short wide
+* switches. Wider switches in groups 6, 3 and 1 as well cost 0.8% of reach at ff_hot
 * (design notes).
 * 32 units: 8 um VREF gate for about 3 kohm at ss_cold, settling tau near 0.2 ns
 XG6 EN6 DECRP DECRN RSTB VSS BP6 BN6 STATE6 VREF VCM VDD VSS cdac_group
