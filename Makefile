@@ -7,6 +7,7 @@ CONFIG = signoff/cedfold.toml
 CORE_CONFIG = signoff/sampling_core.toml
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 BLOCKS = clkgen sampsw cdac_array
 CORE_GDS = build/layout/sampling_core.gds
 CONVERT_RUN = build/signoff/cedfold.sim.convert/spec/convert/tt
@@ -15,7 +16,7 @@ CONVERT_RUN = build/signoff/cedfold.sim.convert/spec/convert/tt
 # environment goes first.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all python logic layout rules layout-plot test signoff check spectrum crossings netlists clean
+.PHONY: all python logic layout rules layout-plot datasheet-plots test signoff check spectrum crossings netlists clean
 
 all: logic
 
@@ -54,6 +55,12 @@ rules: python layout
 # plot the drawn core for the README
 layout-plot: python layout
 	$(PYTHON) -m cedfold.layout_plot --width 600 $(CORE_GDS) doc/sampling_core.png "make layout"
+
+# draw the datasheet's curves from a sign-off run, named by RUN_LABEL
+SIGNOFF_RUN ?= build/signoff/cedfold
+datasheet-plots: python
+	@test -n "$(RUN_LABEL)" || { echo "give RUN_LABEL, the run that made $(SIGNOFF_RUN)"; exit 1; }
+	$(PYTHON) -m cedfold.datasheet_plots $(SIGNOFF_RUN) doc --label "$(RUN_LABEL)"
 
 # regenerate typed-out netlists
 netlists: python

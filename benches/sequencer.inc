@@ -25,8 +25,8 @@ Alogic [state6_d state5_d state4_d state3_d state2_d state1_d state0_d decp_d pd
 Arestore_rst rst_n_d rst_d restore_rst
 
 * Clock-to-output delay
-* 0.9 ns is the slow corner's clock-to-output estimate, kept until the routed
-* design gives its own.
+* 0.847 ns is the routed sequencer's slowest clock-to-output (en[1] at the slow
+* corner), printed as clk_to_out_ns by the logic_flow bench (make -s -C logic flow).
 Adelay_valid valid_d valid_q output_delay
 Adelay_code7 code7_d code7_q output_delay
 Adelay_code6 code6_d code6_q output_delay
@@ -46,7 +46,7 @@ Adelay_en3 en3_d en3_q output_delay
 Adelay_en2 en2_d en2_q output_delay
 Adelay_en1 en1_d en1_q output_delay
 Adelay_en0 en0_d en0_q output_delay
-.model output_delay d_buffer (rise_delay=0.9n fall_delay=0.9n)
+.model output_delay d_buffer (rise_delay=0.847n fall_delay=0.847n)
 .model restore_rst d_inverter (rise_delay=10p fall_delay=10p)
 
 * Output bridges

@@ -31,10 +31,11 @@ VPDS pds 0 0
 RPD pds pd 1k
 
 * sequencer lines as the sequencer drives them between conversions: groups in reset,
-* TRK high from period 9 to period 1, 0.9 ns after CLKB with 80 ps edges
+* TRK high from period 9 to period 1, 0.847 ns after CLKB (the routed sequencer's
+* clock-to-output) with 80 ps edges
 VRST rst 0 {vdd}
 VCMPEN cmpen 0 0
-VTRK trk 0 pulse(0 {vdd} 0.9n 80p 80p {4*tbit-80p} {tframe})
+VTRK trk 0 pulse(0 {vdd} 0.847n 80p 80p {4*tbit-80p} {tframe})
 VEN en 0 0
 
 XCORE vinp vinn vref ibias clks clkb pd en en en en en en en rst cmpen trk decp decn

@@ -13,7 +13,7 @@ VVP      ?= vvp
 RTL := $(CURDIR)/sar_sequencer.sv
 COSIM := $(CURDIR)/sar_cosim.sv
 
-.PHONY: all lint bench reset test clean
+.PHONY: all lint bench reset test flow power clean
 
 all: $(LIBRARY)
 
@@ -60,6 +60,14 @@ test: lint bench reset
 	@grep -q '^failures = 0$$' $(BUILD)/sequencer_tb.log || { echo "testbench failed"; exit 1; }
 	@grep -q '^unknown_outputs = 0$$' $(BUILD)/reset_tb.log || { echo "reset test failed"; exit 1; }
 	@echo "logic tests passed"
+
+# Place and route with the stock flow, printing slack and routing violations
+flow:
+	bash $(CURDIR)/flow/run.sh flow
+
+# Route at the typical corner and report power from the testbench's activity
+power:
+	bash $(CURDIR)/flow/run.sh power
 
 clean:
 	rm -rf $(BUILD) $(LIBRARY)

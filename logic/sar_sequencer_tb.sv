@@ -347,6 +347,24 @@ module sar_sequencer_tb;
         awaiting_first_valid = 1'b1;
     end
 
+    // Optional VCD of the sequencer (+vcd=FILE)
+    // It opens on the sampling edge that starts the DC inputs and closes
+    // after 20 whole frames, all of them converting.
+
+    localparam int VCD_FRAMES = 20;
+
+    string vcd_file;
+
+    task automatic start_vcd();
+        if ($value$plusargs("vcd=%s", vcd_file)) begin
+            $dumpfile(vcd_file);
+            $dumpvars(0, dut);
+            fork
+                #(VCD_FRAMES * 12 * PERIOD) $dumpoff;
+            join_none
+        end
+    endtask
+
     // Scenarios
 
     real dc_inputs [] = '{-0.6, 0.6 - LSB, -0.6 + 0.5 * LSB, 0.6 - 0.5 * LSB, 0.0, -0.5 * LSB, 0.5 * LSB,
@@ -379,6 +397,7 @@ module sar_sequencer_tb;
         run_periods(12 * 8);
 
         $display("DC inputs");
+        start_vcd();
         dc_frames = new[dc_inputs.size()];
         foreach (dc_inputs[i]) begin
             run_to(3, 3);

@@ -1,0 +1,59 @@
+Held samples of the sampling core for the model
+.include spice/wire_loads.spice
+.include spice/adc_core.spice
+
+* Tone and record length; the model check sets its own
+.param fin=70.75meg
+.param records=16
+.param tbit=5.208333n tframe={12*tbit}
+.csparam tstop={3*tbit+(records+1)*tframe+6n}
+
+* supplies and reference
+VDDS vdds 0 {vdd}
+RVDD vdds vdd 0.5
+VDDHS vddhs 0 {vddh}
+RVDDH vddhs vddh 0.5
+VREFS vrefs 0 0.6
+RREF vrefs vref 10
+CREF vref 0 100n
+VBIAS vbias 0 {vdd}
+IBIAS vbias ibias 10u
+RBIAS vbias ibias 1meg
+
+* -1 dBFS tone
+VINPS vinps 0 sin(0.6 0.2675 {fin} 0 0 17)
+VINNS vinns 0 sin(0.6 -0.2675 {fin} 0 0 17)
+RINP vinps vinp 50
+RINN vinns vinn 50
+
+* clocks as in the converter, the comparator left idle
+VCLKB clkbs 0 pulse({vdd} 0 {tbit} 100p 100p {tbit/2-100p} {tbit})
+RCLKB clkbs clkb 50
+VCLKS clkss 0 pulse({vdd} 0 {3*tbit} 100p 100p {6*tbit-100p} {tframe})
+RCLKS clkss clks 50
+VPDS pds 0 0
+RPD pds pd 1k
+
+* sequencer lines between conversions, 0.847 ns after CLKB (the routed sequencer's
+* clock-to-output) with 80 ps edges
+VRST rst 0 {vdd}
+VCMPEN cmpen 0 0
+VTRK trk 0 pulse(0 {vdd} 0.847n 80p 80p {4*tbit-80p} {tframe})
+VEN en 0 0
+
+XCORE vinp vinn vref ibias clks clkb pd en en en en en en en rst cmpen trk decp decn
++ state6 state5 state4 state3 state2 state1 state0 vdd vddh 0 adc_core
+CDP decp 0 10f
+CDN decn 0 10f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save clks vinps vinns xcore.topp xcore.topn
+tran 0.2n $&tstop
+let topp = v(xcore.topp)
+let topn = v(xcore.topn)
+wrdata held.txt clks vinps vinns topp topn
+.endc
+.end

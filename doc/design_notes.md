@@ -80,6 +80,14 @@ Each failure met while designing is kept here with its cause and fix, block by b
 | pd raised at time 0 missed the asynchronous reset in Icarus. | No posedge is seen at time 0. | The testbench raises pd at 500 ps. |
 | `dc_levels` at tt on the extracted core stopped with 'timestep too small' at 1372.9 ns, in the last comparison of the upper end level, where the residue was 1.3 mV and the comparator's kickback swung it through zero. | Not found. Gear order 2, 50 iterations a timepoint, or both, stopped at the same instant. | The bridges, the d_cosim model and the reset inverter act after 10 ps instead of 1 ps. That run, and runs with a 0.1 ns step limit or with abstol of 1e-11 and vntol of 1e-5 instead, each ran through with the same codes (0.74 LSB, ends 0.33 LSB). |
 
+### Error-and-noise model
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The model read 42.6 dB at ss_cold against 44 dB, with a held gain of 1.02 where the charge balance gives 0.87, so the -1 dBFS tone overran the DAC's reach on the top plates (0.544 V against 0.537 V). | The model first read its held samples 2.6 ns after the sampling edge, the instant of the `thd` bench. On the extracted core at ss_cold the gain groups return from the input to VCM between 2.6 and 3.5 ns after the edge, so the model took the top plates before that return. | The model reads the held value 4.5 ns after the edge, just before the first comparison at 5.21 ns, where the comparator sees it. It then reads 46.7 dB at ss_cold. The `thd` bench keeps its 2.6 ns read, as the architecture's bench table sets it; on the CI run of commit 6f7e584 the same held samples give -68.4 dBc at ss_cold and -69.0 dBc at sf_hot when read at 4.5 ns, against -68.5 and -64.2 dBc at 2.6 ns. |
+| The model's SNDR is 2.5 dB below that of ideal groups at tt (46.5 against 48.6 dB with the same switch, noise and offset). | The extracted group 2 carries 2.11 units against 2 (0.11 units is 0.22 LSB), and group 6 31.84 units against 32. Group 2 alone costs 1.7 dB, group 6 0.8 dB. A bus's coupling to the top plate adds to its group's weight. | Not mended. The row `sndr` is met at every corner with 2.2 dB or more to spare, and the stretch row of 47 dB is missed at every corner (46.2 to 46.7 dB). Shortening group 2's bus run beside the top-plate strips is the next step. |
+| The switches track for about 5.5 ns at sf_hot and 8 to 10 ns at the other corners, against the architecture's 10 ns. | The level shifter's tracking edge is slow on purpose (its request inverter and tracking pull-down were made weak against the keepers, clock generator above), and at sf_hot its pull-down, a slow lv-driven NMOS at 125 C, flips the latch about 10 ns after TRK rises (level_hold falls over 4 ns, and CKN rises 11.8 ns into the frame). | Not mended in this issue. Every row holds at sf_hot (held-sample THD -64.2 dBc at the 2.6 ns read and -69.0 dBc settled, SNDR of the model 46.2 dB), and the open item `track_window` in `signoff/pending` carries the figure. Moving TRK 53 ps earlier (0.9 to 0.847 ns) moved the sampling instant at sf_hot by about 2 ps (held samples shift by 0.49 mV rms, correlated with the input's slope), a delay that no distortion figure shows. |
+
 ## Recorded runs
 
 ### Sampling switch conductance (R2)
@@ -128,7 +136,7 @@ The final `.ci/run` of this issue, on a clean clone of commit 6f7e584, ended SIG
 
 ### Power while converting
 
-`power` at tt read 0.298 mW from the transistors in the first cut: 0.047 mW on VDD and 0.251 mW on VDDH. With the drawn core, the shifter's keepers, the larger SMP path and the group arbiters it reads 0.328 mW (0.059 mW on VDD and 0.268 mW on VDDH) in the final run of this issue. The clock generator and switch gates on VDDH take 100 uW more than their 150 uW budget, mostly in the wide CKP and CKN drivers that keep the gate edges under 100 ps. With the sequencer's budget of 500 uW the total would be about 0.8 mW against 1.0 mW, but the routed design's power report does not exist yet, so the row stays open.
+`power` at tt read 0.298 mW from the transistors in the first cut: 0.047 mW on VDD and 0.251 mW on VDDH. With the drawn core, the shifter's keepers, the larger SMP path and the group arbiters it reads 0.328 mW (0.059 mW on VDD and 0.268 mW on VDDH) in the final run of this issue. The clock generator and switch gates on VDDH take 100 uW more than their 150 uW budget, mostly in the wide CKP and CKN drivers that keep the gate edges under 100 ps. The routed sequencer's part is under power at 16 MS/s below.
 
 ### Top-plate capacitance, extracted against schematic
 
@@ -189,6 +197,32 @@ Over 20 mismatch seeds at tt the extracted skew reaches 2.0 ps. The CKP chain is
 | reach | at least 0.6 V | 0.613 | 0.628 | ss_cold_bcs (least) |
 
 An earlier run on the schematic core, before the CKP chain was trimmed for the drawn core, read a CKP rise of 104.5 ps at shifter_strong and a skew of 20.7 ps there. The drawn and trimmed core meets both. The hv excess is the pending row `hv_excess`. The ckn_fall of 99.7 ps at ss_hot leaves 0.3 ps of margin. These crossings ran before the neutralizers and the wider VCM switches (held-sample distortion and drawn core above) and were not run again after them.
+
+### Error-and-noise model
+
+`model` and `model_check` are command benches (`cedfold/model_bench.py`) that simulate the sample's own netlists through the decks in `benches/model/`: 16 held samples of the 70.75 MHz tone on the whole converter core with the comparator idle (two frames of warm-up first), an AC run of the CDAC that reads each bus's capacitance to both top plates, and the comparator's offset on a 1 mV-a-period ramp with the `.noise` estimate of its integration phase. The held samples are fitted to a third-order polynomial of input level and slope, and the model converts 4096 points of a -1 dBFS tone of 18169 cycles (`cedfold/model.py`). `model_check` also runs 16 held samples of a 71 MHz tone (71 cycles over 16 points) on the transistors and compares their THD with the model's for the same tone.
+
+Figures from `signoff sim signoff/cedfold.toml model --corner CORNER --samples 0` and `... model_check ...` on the commit that adds the model, with five to seven runs sharing the machine:
+
+| Corner | SNDR (dB) | Held THD, model (dBc) | Fit rms (mV) | Total top plate (fF) | Comparator noise, estimate (uV) | THD, transistors / model, 71 MHz (dBc) | Difference (dB) |
+|---|---|---|---|---|---|---|---|
+| tt | 46.50 | -67.7 | 0.049 | 315.2 | 318 | -67.9 / -67.7 | 0.18 |
+| ss_cold | 46.66 | -64.4 | 0.062 | 340.0 | 225 | -64.5 / -64.4 | 0.07 |
+| ff_hot | 46.26 | -75.7 | 0.015 | 289.7 | 447 | -77.1 / -75.7 | 1.45 |
+| sf_hot | 46.19 | -68.8 | 0.120 | 315.1 | 420 | -66.1 / -68.8 | 2.69 |
+| fs_cold | 46.63 | -66.7 | 0.045 | 315.4 | 260 | -66.7 / -66.7 | 0.03 |
+
+At tt the input-referred terms are 1.36 mV of quantization, 0.18 mV of kT/C and 0.36 mV of comparator noise. The comparator's noise estimate exceeds its 0.40 mV design budget at ff_hot (447 uV) and sf_hot (420 uV); the model carries it, and it costs about 0.1 dB there. The agreement at sf_hot (2.69 dB against 3 dB) is the thinnest: at 16 points the transistors' THD takes nearly all of the held samples' scatter into its harmonic bins, and sf_hot scatters most (fit rms 0.12 mV). Each `model` run took about 3.3 minutes of one core and each `model_check` run about 6.4 minutes, most of it the held-sample transients (16 frames, 1.1 us each).
+
+Planted circuit faults for the model were worked through its rows before one was chosen. Comparator candidates ran in copies of the `comparator` bench at tt: the input pair drawn at 0.8 um instead of 8 um (a dropped digit) read 502 uV against 318 uV, about 1 dB of SNDR; the tail at 0.4 um instead of 4 um read 278 uV; the regeneration NMOS at 20 um instead of 2 um read 288 uV. None of these could fail `sndr`, which needs about four times the noise. In the array's group plan, column 3 given to group 4 instead of group 5 (`cdac_array_column_group`) leaves group 5 with 8 units a side and group 4 with 16, and the model reads 14.8 dB at tt on the extracted array, so it is the planted fault.
+
+### Sequencer through the stock flow
+
+`make -s -C logic flow` (the `logic_flow` bench) runs the stock OpenROAD flow on sg13g2_stdcell from the RTL, times the routed design at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, each alone, with a 5% derate, and reads 0.552 ns of worst setup slack (slow, DECP into code[0]), 0.124 ns of worst hold slack (fast, en[5] into en[4]) and no routing or antenna violations. The slowest clock-to-output to a block is 0.847 ns (en[1], slow corner), which the converter benches now use as the bridges' delay in place of the 0.9 ns estimate. The run took 46 s of wall time on two cores (43 s of user and 10 s of system CPU).
+
+### Power at 16 MS/s
+
+`power` at tt reads 0.809 mW: 0.332 mW analog from the transistors (0.063 mW on VDD, 0.269 mW on VDDH) and 0.477 mW for the routed sequencer, from OpenROAD's power report at the typical Liberty (1.2 V, 25 C) with the activity of 20 converting frames of the sequencer testbench's VCD. The clock generator and switch gates on VDDH take 269 uW against their 150 uW budget, and the sequencer 477 uW against 500 uW. The analog run took about 3 minutes and the routed power run 42 s of wall time. The Walden figure of merit is in the datasheet.
 
 ### Planted layout faults
 
