@@ -16,7 +16,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save valid code7 code6 code5 code4 code3 code2 code1 code0 clks vinps vinns pd
-tran 0.2n 4.33u
+* Limit the step to 0.1 ns, because near-balanced last comparisons stopped ngspice
+* with 'timestep too small' (design notes, sequencer)
+tran 0.2n 4.33u 0 0.1n
 wrdata codes.txt valid code7 code6 code5 code4 code3 code2 code1 code0 clks vinps vinns pd
 .endc
 .end

@@ -12,7 +12,9 @@ RPD pds pd 1k
 .control
 set num_threads=1
 save i(vdds) i(vddhs) vdds vddhs
-tran 0.2n 395n
+* Limit the step to 0.1 ns, because near-balanced last comparisons stopped ngspice
+* with 'timestep too small' (design notes, sequencer)
+tran 0.2n 395n 0 0.1n
 
 * average over four whole frames after the first two
 let pvdd_t = -i(vdds) * v(vdds)

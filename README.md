@@ -98,10 +98,10 @@ make check
 |---|---|
 | `spice/` | one hand-written SPICE file a block, the sampling core and the converter core, and the estimated wire loads; `cdac_array.spice` is written by `gen_cdac_array.py` |
 | `layout/` | Magic Tcl scripts that draw clkgen, sampsw and cdac_array, and the one that places them as the sampling core |
-| `logic/` | the sequencer, its d_cosim wrapper, testbenches and Makefile |
-| `benches/` | ngspice testbenches, one a row, and the converter fixture |
-| `cedfold/` | measurement code that the benches call (held samples, coherent spectra, the DC fit, codes and wake-up), the latch-up and wide-metal rule script, and the layout plot |
+| `logic/` | the sequencer, its d_cosim wrapper, testbenches and Makefile, and in `logic/flow/` the stock OpenROAD flow's settings, constraints and run script |
+| `benches/` | ngspice testbenches, one a row, the converter fixture, and in `benches/model/` the block decks that the model's benches run |
+| `cedfold/` | measurement code that the benches call (held samples, coherent spectra, the DC fit, codes and wake-up), the error-and-noise model and its benches, the power row's script, the latch-up and wide-metal rule script, and the layout and datasheet plots |
 | `signoff/` | the sign-off configurations of the converter and of the drawn core, the locked limits and the pending list |
 | `crossings/` | the configuration that runs each block's shortest bench at the crossings of the specification's ranges (`make crossings`, outside CI) |
 | `tests/` | pytest tests of the measurement code, and planted faults in `tests/faults/` |
-| `doc/` | design review, design notes and plots |
+| `doc/` | datasheet, design review, design notes and plots |

@@ -79,6 +79,7 @@ Each failure met while designing is kept here with its cause and fix, block by b
 | Code-to-valid timing misfired in a smoke run with a 50 ps step. | Bridges see a crossing only at an analog timepoint. | Timing checks on bridge outputs allow one step. |
 | pd raised at time 0 missed the asynchronous reset in Icarus. | No posedge is seen at time 0. | The testbench raises pd at 500 ps. |
 | `dc_levels` at tt on the extracted core stopped with 'timestep too small' at 1372.9 ns, in the last comparison of the upper end level, where the residue was 1.3 mV and the comparator's kickback swung it through zero. | Not found. Gear order 2, 50 iterations a timepoint, or both, stopped at the same instant. | The bridges, the d_cosim model and the reset inverter act after 10 ps instead of 1 ps. That run, and runs with a 0.1 ns step limit or with abstol of 1e-11 and vntol of 1e-5 instead, each ran through with the same codes (0.74 LSB, ends 0.33 LSB). |
+| With the bridges at the routed 0.847 ns instead of 0.9 ns, `convert` at tt stopped with 'timestep too small' at 1435.5 ns and `dc_levels` at tt sample 7 at 310.4 ns (CI run of commit 7c2d8a5), each 0.55 to 0.65 ns after CLKB rose for the last comparison of a frame. | Not found. The moved edges shifted the residues, and a near-balanced last comparison stopped the step control as in the row above. | `abstol` of 1e-11 with `vntol` of 1e-5 stopped again at 373.1 ns. A step limit of 0.1 ns (`tran 0.2n ... 0 0.1n`) ran `dc_levels` sample 7 through in 5% more time, with the same codes as bridges of 0.85 ns (0.85 LSB), so the converter benches that run the comparator (`convert`, `dc_levels`, `wake`, `power`) carry it. |
 
 ### Error-and-noise model
 
