@@ -46,8 +46,8 @@ The input is sampled on the falling edge of CLKS, which must coincide with a fal
 |---|---|
 | 0 | CLKS falls, the switches open and the top plates hold the input |
 | 1 to 8 | one comparison per period, made in the CLKB high phase, from the MSB down |
-| 9 | CODE changes on the falling edge that starts the period, VALID rises half a period later, the DAC returns to VCM and tracking starts |
-| 9 to 12 | the switches track the input for about three CLKB periods |
+| 9 | CODE changes on the falling edge that starts the period, VALID rises half a period later, the DAC returns to VCM and TRK rises |
+| 9 to 12 | the switches track the input from the flip of the clock generator's level shifter until CLKS falls, 8 to 10 ns at most corners and about 5.5 ns at sf_hot |
 
 ### CODE and VALID
 
@@ -68,46 +68,49 @@ The wake-up row below bounds the time from the fall of PD to the first valid cod
 
 ## Results
 
-Every figure comes from the sign-off run (`signoff run signoff/cedfold.toml`) at five corners: tt (1.20 V, 3.3 V, 27 C), ss_cold (1.08 V, 3.0 V, -40 C, passives wcs), ff_hot (1.32 V, 3.6 V, 125 C, passives bcs), sf_hot (1.08 V, 3.0 V, 125 C) and fs_cold (1.08 V, 3.0 V, -40 C). Mismatch rows use 20 fixed seeds at tt. Tones are at -1 dBFS. In the Source column, model means the Python error-and-noise model with its parameters from block simulations at the same corner. Extracted means that the testbench simulates the netlist extracted from the drawn sampling core (capacitance only), with the DAC switches, comparator and buffer as schematics with estimated wire loads.
-
-**Placeholder: the columns Min, Typical (tt), Max and Status are left empty until they are filled from the final sign-off run (its `report.json` and `spec/values.csv`).**
+Every figure comes from the sign-off run (`signoff run signoff/cedfold.toml`) inside one `.ci/run` on a clean clone of commit 44f3a85, at five corners: tt (1.20 V, 3.3 V, 27 C), ss_cold (1.08 V, 3.0 V, -40 C, passives wcs), ff_hot (1.32 V, 3.6 V, 125 C, passives bcs), sf_hot (1.08 V, 3.0 V, 125 C) and fs_cold (1.08 V, 3.0 V, -40 C). Min and Max are taken over the five corners, and a mismatch row's over 20 fixed seeds at tt, where Typical is the tt run without mismatch. Tones are at -1 dBFS. In the Source column, model means the Python error-and-noise model, whose parameters come from block simulations of the same corner and seed. Extracted means that the testbench simulates the netlist extracted from the drawn sampling core (capacitance only), with the DAC switches, comparator and buffer as schematics with estimated wire loads.
 
 | Row | Limit | Min | Typical (tt) | Max | Source | Status |
 |---|---|---|---|---|---|---|
-| SNDR at 70.97 MHz, 4096 points (`sndr`) | at least 44 dB | | | | model | |
-| SNDR at 70.97 MHz over 20 seeds (`sndr_mismatch`) | at least 44 dB | | | | model | |
-| SNDR of the whole converter at 70.75 MHz, 64 codes, tt only (`convert`) | at least 44 dB | | | | extracted | |
-| Held-sample THD at 70.75 MHz (`thd`) | at most -56 dBc | | | | extracted | |
-| Model against transistor held-sample THD (`model_agreement`) | within 3 dB | | | | model | |
-| NMOS-to-PMOS turn-off skew (`skew`) | at most 20 ps | | | | extracted | |
-| Skew over 20 seeds (`skew_mismatch`) | at most 20 ps | | | | extracted | |
-| Sixteen DC levels after gain and offset removal (`dc_levels`) | at most 1.5 LSB | | | | extracted | |
-| DC levels over 20 seeds (`dc_levels_mismatch`) | at most 1.5 LSB | | | | extracted | |
-| Levels 2.5 LSB inside each end of full scale (`dc_ends`) | at most 1.5 LSB | | | | extracted | |
-| Wake-up to the first valid code within 2 LSB (`wake`) | at most 1 us | | | | extracted | |
-| Error of the first valid code after wake-up (`wake_first_valid`) | at most 2 LSB | | | | extracted | |
-| Power-down current, VDD and VDDH (`pd_current`) | at most 5 uA | | | | extracted | |
-| VREF pin current in power-down (`pd_vref_current`) | at most 2 uA | | | | extracted | |
-| Total power at 16 MS/s, tt only (`power`) | at most 1.0 mW | | | | extracted, logic from the routed design | |
-| CDAC capacitance of one side, tt only (`cdac_size`) | at most 300 fF | | | | extracted | |
-| Largest hv device voltage above VDDH (`hv_excess`) | at most 50 mV | | | | extracted | |
+| SNDR at 70.97 MHz, 4096 points (`sndr`) | at least 44 dB | 46.19 dB (sf_hot) | 46.50 dB | 46.66 dB (ss_cold) | model | met; stretch row of 47 dB missed |
+| SNDR at 70.97 MHz over 20 seeds (`sndr_mismatch`) | at least 44 dB | 46.16 dB | 46.50 dB | 46.98 dB | model | met |
+| SNDR of the whole converter at 70.75 MHz, 64 codes (`convert`) | at least 44 dB | | 49.03 dB | | extracted | met, tt only |
+| Held-sample THD at 70.75 MHz (`thd`) | at most -56 dBc | -76.1 dBc (ff_hot) | -69.8 dBc | -64.9 dBc (sf_hot) | extracted | met; stretch row of -62 dBc met |
+| Model against transistor held-sample THD (`model_agreement`) | within 3 dB | 0.03 dB (fs_cold) | 0.18 dB | 2.69 dB (sf_hot) | model | met |
+| NMOS-to-PMOS turn-off skew (`skew`) | at most 20 ps | 0.46 ps (fs_cold) | 1.06 ps | 5.90 ps (ff_hot) | extracted | met |
+| Skew over 20 seeds (`skew_mismatch`) | at most 20 ps | 0.47 ps | 1.06 ps | 2.08 ps | extracted | met |
+| Sixteen DC levels after gain and offset removal (`dc_levels`) | at most 1.5 LSB | 0.47 LSB (tt, sf_hot) | 0.47 LSB | 0.80 LSB (ss_cold) | extracted | met |
+| DC levels over 20 seeds (`dc_levels_mismatch`) | at most 1.5 LSB | 0.47 LSB | 0.47 LSB | 0.85 LSB | extracted | met |
+| Levels 2.5 LSB inside each end of full scale (`dc_ends`) | at most 1.5 LSB | 0.34 LSB (fs_cold) | 0.38 LSB | 1.02 LSB (ff_hot) | extracted | met; up to 1.41 LSB over the 20 seeds, which the row does not judge |
+| Wake-up to the first valid code within 2 LSB (`wake`) | at most 1 us | 0.341 us | 0.341 us | 0.341 us | extracted | met |
+| Error of the first valid code after wake-up (`wake_first_valid`) | at most 2 LSB | 0 LSB | 0 LSB | 0 LSB | extracted | met |
+| Power-down current, VDD and VDDH (`pd_current`) | at most 5 uA | 0.004 uA (ss_cold) | 0.020 uA | 2.34 uA (ff_hot) | extracted | met |
+| VREF pin current in power-down (`pd_vref_current`) | at most 2 uA | 0.00002 uA (ss_cold) | 0.010 uA | 1.38 uA (ff_hot) | extracted | met |
+| Total power at 16 MS/s (`power`) | at most 1.0 mW | | 0.808 mW | | extracted, logic from the routed design | met, tt only |
+| CDAC capacitance of one side (`cdac_size`) | at most 300 fF | | 280.2 fF | | extracted | met, tt only |
+| Common-mode buffer phase margin (`cmbuf_pm`) | at least 60 deg | 79.6 deg (fs_cold) | 80.6 deg | 82.2 deg (sf_hot) | schematic | met |
+| Buffer saturation margin (`cmbuf_headroom`) | at least 0 mV | 136 mV (ff_hot) | 243 mV | 243 mV (tt) | schematic | met |
+| Setup slack of the routed sequencer (`logic_setup`) | at least 0 ns | | 0.552 ns | | routed design, slow and fast corners | met |
+| Hold slack of the routed sequencer (`logic_hold`) | at least 0 ns | | 0.124 ns | | routed design, slow and fast corners | met |
+| Routing violations of the routed sequencer (`logic_route`) | 0 | | 0 | | routed design | met |
+| Largest hv device voltage above VDDH (`hv_excess`) | at most 50 mV | 81.3 mV (sf_hot) | 92.7 mV | 94.5 mV (ss_cold) | extracted | missed, three attempts recorded |
 
-The stretch rows, which gate nothing, are SNDR of at least 47 dB (model) and held-sample THD of at most -62 dBc (extracted).
+The power splits into 0.332 mW analog (0.063 mW on VDD and 0.268 mW on VDDH, the clock generator and switch gates) and 0.477 mW for the routed sequencer, from OpenROAD's power report at the typical Liberty (1.2 V, 25 C) with the activity of 20 converting frames of the sequencer's testbench.
+
+In the model at tt, the input-referred error is 1.36 mV of quantization, 0.18 mV of kT/C and 0.36 mV of comparator noise. The comparator noise is an estimate from `.noise` of the comparator held in its integration phase, integrated up to the integrator's noise bandwidth, because ngspice has no periodic noise analysis; it reads 225 to 447 uV over the corners. The comparator offset is untrimmed: over the 20 seeds the model's offset runs from -5.5 to 6.5 mV. The extracted weights of group 2 (2.11 units against 2) and group 6 (31.84 units against 32) cost about 2.5 dB of SNDR against ideal groups.
 
 The Walden figure of merit is
 
-FOM = P / (2^ENOB * fs), with ENOB = (SNDR - 1.76 dB) / 6.02 dB,
+FOM = P / (2^ENOB x fs), with ENOB = (SNDR - 1.76 dB) / 6.02 dB.
 
-where P is the total power at tt, SNDR is the model's SNDR at tt and fs is 16 MS/s. Note that the input lies in the ninth Nyquist zone, so the figure holds for a 70.97 MHz input and not for a baseband one.
-
-**Placeholder: FOM is to be computed from the final sign-off run.**
+With the total power at tt (0.808 mW), the model's SNDR at tt (46.50 dB, ENOB 7.43) and fs of 16 MS/s, it is 293 fJ per conversion step. With the SNDR of 64 transistor codes at tt (49.03 dB, ENOB 7.85) it would be 219 fJ. Note that the input lies in the ninth Nyquist zone, so the figure holds for a 70.97 MHz input and not for a baseband one.
 
 ## Plots
 
-The plots are drawn from a sign-off run's folder, and each names that run:
+The plots are drawn by `cedfold/datasheet_plots.py` from a sign-off run's folder, and each names that run:
 
 ```
-python -m cedfold.datasheet_plots build/signoff/cedfold doc --label TEXT
+make datasheet-plots RUN_LABEL="signoff run of commit ..."
 ```
 
 | File | Contents |
@@ -117,6 +120,7 @@ python -m cedfold.datasheet_plots build/signoff/cedfold doc --label TEXT
 | `datasheet_thd_skew.png` | held-sample THD and turn-off skew at the five corners, against their limits |
 | `datasheet_dc_levels.png` | the error of each of the sixteen DC levels after gain and offset removal, at every corner |
 | `datasheet_wake.png` | PD, VALID and CODE at tt after PD falls, with the first valid code marked |
+| `sampling_core.png` | the drawn sampling core, from `make layout-plot` |
 
 ![Model spectrum at the worst corner](datasheet_model_spectrum.png)
 
@@ -127,3 +131,5 @@ python -m cedfold.datasheet_plots build/signoff/cedfold doc --label TEXT
 ![DC level errors](datasheet_dc_levels.png)
 
 ![Wake-up at tt](datasheet_wake.png)
+
+![Drawn sampling core](sampling_core.png)

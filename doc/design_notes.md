@@ -133,7 +133,7 @@ A 0.2 us run of `dc_levels` at tt, alone on one core, with reltol=1e-4 and Gear 
 
 The benches keep Gear and reltol=1e-4, which the kit's MOS models need to avoid 'timestep too small', and set `xtrtol=7`. These runs used a stand-in buffer in a scratch copy, not the `cmbuf` that the design holds. With the design's blocks, `convert` at tt (4.33 us) took 994 s and `dc_levels` at ss_cold (1.39 us) 297 s, 3.8 and 3.6 CPU minutes per simulated us, with four to five runs sharing the machine.
 
-The final `.ci/run` of this issue, on a clean clone of commit 6f7e584, ended SIGNOFF OPEN; its `make check` took 5250 s (87.5 min) of wall time on 8 cores, against the 30-minute aim, set by `convert` at tt (49.0 dB) the 20 mismatch seeds of `dc_levels` and the five corners of `late_decision`. A `.ci/run` on a clean clone of commit 45c3d55 ended SIGNOFF FAIL on `dc_ends` (design notes above) in about 84 minutes. The `.ci/run` on a clean clone of commit 561c7bf, took 79 min 28 s of wall time on 8 cores and 458 CPU minutes, against the 30-minute aim, and ended SIGNOFF FAIL on `convert` at tt (43.1 dB against 44 dB). Its sign-off spec check took 4680 s, and its last bench was `convert` at tt (4.33 us of the extracted core, about 40 CPU minutes). The 20 mismatch seeds of `dc_levels` (about 13 CPU minutes each) and `convert` set it. A whole `.ci/run` on a clean clone of commit cf8a11f took 33 min 18 s of wall time on 8 cores and 180 CPU minutes. Its sign-off spec check took 1954 s, and its longest bench, `convert` at tt, took 804 s.
+The `.ci/run` on a clean clone of commit 44f3a85, which adds the model, the routed sequencer and the power row's logic part, ended SIGNOFF OPEN and passed; its `make check` took 7098 s (118 min) of wall time on 8 cores, against the 30-minute aim. Its sign-off spec check took 6379 s and its planted faults 680 s (the model's fault read 14.5 to 15.0 dB at the five corners). `convert` at tt, about 41 minutes of one core with the 0.1 ns step limit, started last and set the end, behind the 20 seeds of `dc_levels` (about 13 CPU minutes each) and of `model` (about 3 CPU minutes each). The `.ci/run` before it, on commit 7c2d8a5, ended SIGNOFF FAIL on the two 'timestep too small' stops (sequencer, above). The final `.ci/run` of the previous issue, on a clean clone of commit 6f7e584, ended SIGNOFF OPEN; its `make check` took 5250 s (87.5 min) of wall time on 8 cores, against the 30-minute aim, set by `convert` at tt (49.0 dB) the 20 mismatch seeds of `dc_levels` and the five corners of `late_decision`. A `.ci/run` on a clean clone of commit 45c3d55 ended SIGNOFF FAIL on `dc_ends` (design notes above) in about 84 minutes. The `.ci/run` on a clean clone of commit 561c7bf, took 79 min 28 s of wall time on 8 cores and 458 CPU minutes, against the 30-minute aim, and ended SIGNOFF FAIL on `convert` at tt (43.1 dB against 44 dB). Its sign-off spec check took 4680 s, and its last bench was `convert` at tt (4.33 us of the extracted core, about 40 CPU minutes). The 20 mismatch seeds of `dc_levels` (about 13 CPU minutes each) and `convert` set it. A whole `.ci/run` on a clean clone of commit cf8a11f took 33 min 18 s of wall time on 8 cores and 180 CPU minutes. Its sign-off spec check took 1954 s, and its longest bench, `convert` at tt, took 804 s.
 
 ### Power while converting
 
