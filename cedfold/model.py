@@ -22,6 +22,8 @@ KTC_SEED = 20211
 COMPARATOR_SEED = 20212
 
 GROUPS = 7
+# Nominal units of groups 6 to 0, 64 a side
+UNITS = (32, 16, 8, 4, 2, 1, 1)
 TERMS = 7
 VECTORS = {"held_coefficients": TERMS, "group_ff": GROUPS}
 SCALARS = (

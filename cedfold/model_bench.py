@@ -11,11 +11,11 @@ import numpy as np
 
 from cedfold import model, spectrum
 from cedfold.held import held_samples, sampling_edges
+from cedfold.post import run_folder, supply
 from cedfold.waveform import MeasurementError, column, figure, read_table
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
-GROUPS = 7
 FIT_ORDER = 3
 WARM_UP_FRAMES = 2
 
@@ -120,12 +120,12 @@ def group_capacitances(folder):
     A group's step on one top plate is its own bus's capacitance to that plate less
     the other side's bus's, since the two buses move in opposite directions.
     """
-    names = [f"c{pair}{group}_ff" for pair in ("p", "n", "np", "pn") for group in range(GROUPS)]
+    names = [f"c{pair}{group}_ff" for pair in ("p", "n", "np", "pn") for group in range(model.GROUPS)]
     printed = simulate("cdac.sp", folder, expect=names + ["cp_total_ff", "cn_total_ff"])
     total_p, total_n = printed["cp_total_ff"], printed["cn_total_ff"]
     total = (total_p + total_n) / 2
     groups = []
-    for group in range(GROUPS - 1, -1, -1):
+    for group in range(model.GROUPS - 1, -1, -1):
         on_p = (printed[f"cp{group}_ff"] - printed[f"cnp{group}_ff"]) / total_p
         on_n = (printed[f"cn{group}_ff"] - printed[f"cpn{group}_ff"]) / total_n
         groups.append((on_p + on_n) / 2 * total)
@@ -138,9 +138,8 @@ def comparator(folder):
     return printed["offset_mv"] * 1e-3, printed["noise_uv"] * 1e-6, printed
 
 
-def characterize(folder):
+def characterize(folder, vdd):
     """Every model parameter from block runs at this corner and sample."""
-    vdd = float(setting("SIGNOFF_VDD"))
     level, slope, held = held_record(folder / "held_fit", FIT_FREQUENCY, FIT_RECORDS, vdd)
     coefficients, fit_rms = model.fit_held(level, slope, held, SOURCE_AMPLITUDE, FIT_FREQUENCY)
     groups, total, _ = group_capacitances(folder / "cdac")
@@ -159,10 +158,9 @@ def characterize(folder):
     }
     (folder / "parameters.json").write_text(json.dumps(mapping, indent=1) + "\n")
     params = model.parameters(mapping)
-    weights = [32, 16, 8, 4, 2, 1, 1]
     side = sum(groups)
     # A unit steps the top plates by 2 LSB
-    weight_error = max(abs(capacitance / (side / 64) - weight) * 2 for capacitance, weight in zip(groups, weights))
+    weight_error = max(abs(capacitance / (side / 64) - units) * 2 for capacitance, units in zip(groups, model.UNITS))
     extra = [
         figure("fit_order", FIT_ORDER),
         figure("fit_rms_mv", fit_rms * 1e3),
@@ -175,8 +173,8 @@ def characterize(folder):
     return params, extra
 
 
-def bench_model(folder):
-    params, lines = characterize(folder)
+def bench_model(folder, vdd):
+    params, lines = characterize(folder, vdd)
     result = model.run(params)
     np.savetxt(folder / "model_codes.txt", result.codes, fmt="%d")
     lines += [
@@ -190,9 +188,8 @@ def bench_model(folder):
     return lines
 
 
-def bench_check(folder):
-    params, lines = characterize(folder)
-    vdd = float(setting("SIGNOFF_VDD"))
+def bench_check(folder, vdd):
+    params, lines = characterize(folder, vdd)
     _, _, held = held_record(folder / "held_check", CHECK_FREQUENCY, CHECK_POINTS, vdd)
     tone = spectrum.alias_bin(1, CHECK_CYCLES, CHECK_POINTS)
     transistors = float(spectrum.thd_dbc(held, tone))
@@ -213,8 +210,7 @@ def main(arguments):
         print(f"usage: python3 -m cedfold.model_bench {'|'.join(BENCHES)}", file=sys.stderr)
         return 2
     try:
-        folder = pathlib.Path(setting("SIGNOFF_DIR"))
-        lines = BENCHES[arguments[0]](folder)
+        lines = BENCHES[arguments[0]](run_folder(), supply())
     except (MeasurementError, OSError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
