@@ -1,14 +1,17 @@
 Late and unresolved decisions against the recorded code
-.option xtrtol=7
+.option klu xtrtol=14
 
 .include spice/wire_loads.spice
 .include spice/adc_core.spice
 .include benches/sequencer.inc
 
-* timing as in the converter benches: period 5 (group 2) compares on the rising
-* edge at 8.5 tbit, and the code is published on the falling edge at 12 tbit
-.param tbit=5.208333n tframe={12*tbit}
-.param trise={8.5*tbit} tpublish={12*tbit}
+* timing: CLKB falls at t0 + k tbit, so the frame starts almost a period
+* earlier than in the converter benches, and CLKS falls with it at t0 + 2 tbit,
+* which keeps the 9.6 ns of tracking. Period 5 (group 2) compares on the rising
+* edge at t0 + 7.5 tbit, and the code is published on the falling edge at
+* t0 + 11 tbit.
+.param tbit=5.208333n tframe={12*tbit} t0=0.3n
+.param trise={t0+7.5*tbit}
 
 * high phase of the stretched period, set by the search below
 .param width=2.5n
@@ -33,10 +36,10 @@ RBIAS vbias ibias 1meg
 * CLKB with one rising edge held back
 * VLATE cancels the nominal rise at trise and releases it at the end of the hold,
 * so that only the high phase of period 5 shortens and every falling edge stays.
-VCLKB clkbn 0 pulse({vdd} 0 {tbit} 100p 100p {tbit/2-100p} {tbit})
+VCLKB clkbn 0 pulse({vdd} 0 {t0} 100p 100p {tbit/2-100p} {tbit})
 VLATE clkbs clkbn pulse(0 {-vdd} {trise} 100p 100p {tbit/2-width-100p} 1)
 RCLKB clkbs clkb 50
-VCLKS clkss 0 pulse({vdd} 0 {3*tbit} 100p 100p {6*tbit-100p} {tframe})
+VCLKS clkss 0 pulse({vdd} 0 {t0+2*tbit} 100p 100p {6*tbit-100p} {tframe})
 RCLKS clkss clks 50
 VPDS pds 0 0
 RPD pds pd 1k
@@ -64,12 +67,14 @@ save clkb xcore.xcmp.ck xcore.topp xcore.topn code7 code6 code5 code4 code3 code
 + xcore.bn6 xcore.bn5 xcore.bn4 xcore.bn3 xcore.bn2 xcore.bn1 xcore.bn0
 
 let tbit = 5.208333e-9
-let trise = 8.5 * tbit
-let tfall = 9 * tbit
-let tread = 12 * tbit - 0.2e-9
-let tcode = 12 * tbit + 2e-9
+let t0 = 0.3e-9
+let trise = t0 + 7.5 * tbit
+let tfall = t0 + 8 * tbit
+let tread = t0 + 11 * tbit - 0.2e-9
+let tcode = t0 + 11 * tbit + 1.1e-9
+let tstop = t0 + 11 * tbit + 1.2e-9
 let tlimit = tfall + 0.3e-9
-let tnext = 9.5 * tbit + 50e-12
+let tnext = t0 + 8.5 * tbit + 50e-12
 let force_margin = 1
 let thold = tread - 1e-9
 
@@ -96,7 +101,7 @@ while step < steps
   end
   alterparam width = $&width
   reset
-  tran 0.1n 66n
+  tran 0.1n $&tstop
 
   * decision: the first rise of either raw output after the held-back edge
   * The period ends for the comparator when its own clock falls and the
@@ -214,6 +219,8 @@ echo "disagreements = $&disagreements"
 echo "force_margin_ns = $&force_margin_ns"
 echo "ivref_max_ma = $&ivref_max_ma"
 echo "ivref_hold_ua = $&ivref_hold_ua"
+* CPU time of the analyses, for the simulation budget
+rusage time
 quit
 .endc
 .end
