@@ -55,6 +55,15 @@ class Parameters:
 
 
 @dataclasses.dataclass(frozen=True)
+class Switch:
+    """The held-sample fit alone, which is all that held values and their THD need."""
+
+    held_coefficients: tuple
+    fit_amplitude_v: float
+    fit_frequency_hz: float
+
+
+@dataclasses.dataclass(frozen=True)
 class Result:
     sndr_db: float
     held_thd_dbc: float
@@ -182,10 +191,15 @@ def convert(params, top, rng=None):
     return code
 
 
+def record_thd_dbc(params, x, slope, cycles):
+    """THD of the noiseless held samples of one coherent record, given its levels and slopes."""
+    samples = held(params, x, slope)
+    return float(spectrum.thd_dbc(samples, spectrum.alias_bin(1, cycles, len(samples))))
+
+
 def held_thd_dbc(params, cycles=TONE_CYCLES, points=TONE_POINTS, amplitude=AMPLITUDE):
     """THD of the noiseless held samples of a coherent tone."""
-    samples = held(params, *tone(cycles, points, amplitude))
-    return float(spectrum.thd_dbc(samples, spectrum.alias_bin(1, cycles, points)))
+    return record_thd_dbc(params, *tone(cycles, points, amplitude), cycles)
 
 
 def run(params, noisy=True):

@@ -1,4 +1,5 @@
-"""Model benches: block runs of the sample's own netlist, then the model."""
+"""Model and held-sample distortion benches"""
+import dataclasses
 import json
 import math
 import os
@@ -17,23 +18,32 @@ from cedfold.waveform import MeasurementError, column, figure, read_table
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 FIT_ORDER = 3
-WARM_UP_FRAMES = 2
 
-# Read the held value just before the first comparison (CLKB rises 5.21 ns after
-# the sampling edge), because at ss_cold and sf_hot the gain groups are still
-# returning to VCM at the 2.6 ns read of the thd bench.
-READ_DELAY = 4.5e-9
+# Skip four frames while VCM settles from the start. In the fit runs the third
+# frame's held value sat 0.04 to 0.07 mV off the fit at tt, ss_cold and sf_hot,
+# and the fourth within the fit's own scatter.
+WARM_UP_FRAMES = 4
+
+# Read every held value 4.75 ns after the CLKS edge, where the comparator sees it.
+# At ss_cold and sf_hot the gain groups' return to VCM still moves the held
+# differential by 0.3 mV at 4 ns and by under 0.03 mV at 4.75 ns. CLKB falls at
+# 5.21 ns and starts the search.
+READ_DELAY = 4.75e-9
+SETTLE_WINDOW = 0.5e-9
+CM_BEFORE = 0.2e-9
 
 # The held decks' source: 0.2675 V a side at a phase of 17 degrees
 SOURCE_AMPLITUDE = 0.535
 SOURCE_PHASE = math.radians(17)
 
-# Characterization tone (the thd row's) and check tone (71 cycles over 16 points)
-FIT_FREQUENCY = 70.75e6
+# Switch fit tone, apart from the tone that thd checks
+FIT_FREQUENCY = 68.25e6
 FIT_RECORDS = 16
-CHECK_CYCLES = 71
-CHECK_POINTS = 16
-CHECK_FREQUENCY = CHECK_CYCLES / CHECK_POINTS * model.SAMPLE_RATE
+
+# thd tone, 283 cycles over 64 points
+THD_CYCLES = 283
+THD_POINTS = 64
+THD_FREQUENCY = THD_CYCLES / THD_POINTS * model.SAMPLE_RATE
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = ([-+0-9.eE]+|nan|inf|-inf)\s*$", re.MULTILINE)
 
@@ -95,14 +105,23 @@ def simulate(template, folder, parameters=None, expect=()):
     return printed
 
 
-def held_record(folder, frequency, records, vdd):
-    """Input level and slope at each sampling edge, and the held differential top plate."""
-    simulate("held.sp", folder, {"fin": f"{frequency:.10g}", "records": records})
-    table = read_table(folder / "held.txt")
+@dataclasses.dataclass(frozen=True)
+class HeldRecord:
+    level: np.ndarray
+    slope: np.ndarray
+    held: np.ndarray
+    settle_mv: float
+    cm_step_mv: float
+
+
+def read_held(table, frequency, records, vdd):
+    """Input level and slope at each sampling edge, the held differential top plate and its settling."""
     time = column(table, "time")
-    edges = sampling_edges(time, column(table, "clks"), vdd)[WARM_UP_FRAMES:WARM_UP_FRAMES + records]
+    edges = sampling_edges(time, column(table, "clks"), vdd)
     top = column(table, "topp") - column(table, "topn")
-    held = held_samples(time, top, edges, READ_DELAY, records)
+    held = held_samples(time, top, edges, READ_DELAY, records, skip=WARM_UP_FRAMES)
+    earlier = held_samples(time, top, edges, READ_DELAY - SETTLE_WINDOW, records, skip=WARM_UP_FRAMES)
+    edges = edges[WARM_UP_FRAMES:WARM_UP_FRAMES + records]
 
     # Take level and slope from the source's own equation, checked against the saved source
     phase = 2 * np.pi * frequency * edges + SOURCE_PHASE
@@ -111,7 +130,24 @@ def held_record(folder, frequency, records, vdd):
     saved = np.interp(edges, time, column(table, "vinps") - column(table, "vinns"))
     if np.max(np.abs(saved - level)) > 2e-3:
         raise MeasurementError("the held deck's source does not follow the tone the bench assumes")
-    return level, slope, held
+
+    # Common-mode step from just before the edge to the read
+    common = (column(table, "topp") + column(table, "topn")) / 2
+    step = np.interp(edges + READ_DELAY, time, common) - np.interp(edges - CM_BEFORE, time, common)
+    return HeldRecord(level, slope, held, float(np.max(np.abs(held - earlier)) * 1e3), float(np.mean(step) * 1e3))
+
+
+def held_record(folder, frequency, records, vdd):
+    simulate("held.sp", folder, {"fin": f"{frequency:.10g}", "warmup": WARM_UP_FRAMES, "records": records})
+    return read_held(read_table(folder / "held.txt"), frequency, records, vdd)
+
+
+def fit_switch(folder, vdd):
+    """The switch's held-sample fit from its own run of the fit tone, and the fit's rms error."""
+    record = held_record(folder, FIT_FREQUENCY, FIT_RECORDS, vdd)
+    coefficients, fit_rms = model.fit_held(record.level, record.slope, record.held, SOURCE_AMPLITUDE, FIT_FREQUENCY)
+    switch = model.Switch(tuple(float(value) for value in coefficients), SOURCE_AMPLITUDE, FIT_FREQUENCY)
+    return switch, fit_rms
 
 
 def group_capacitances(folder):
@@ -140,15 +176,14 @@ def comparator(folder):
 
 def characterize(folder, vdd):
     """Every model parameter from block runs at this corner and sample."""
-    level, slope, held = held_record(folder / "held_fit", FIT_FREQUENCY, FIT_RECORDS, vdd)
-    coefficients, fit_rms = model.fit_held(level, slope, held, SOURCE_AMPLITUDE, FIT_FREQUENCY)
+    switch, fit_rms = fit_switch(folder / "held_fit", vdd)
     groups, total, _ = group_capacitances(folder / "cdac")
     offset, noise, _ = comparator(folder / "comparator")
     mapping = {
         "temperature_c": float(setting("SIGNOFF_TEMP")),
-        "held_coefficients": [float(value) for value in coefficients],
-        "fit_amplitude_v": SOURCE_AMPLITUDE,
-        "fit_frequency_hz": FIT_FREQUENCY,
+        "held_coefficients": list(switch.held_coefficients),
+        "fit_amplitude_v": switch.fit_amplitude_v,
+        "fit_frequency_hz": switch.fit_frequency_hz,
         "group_ff": groups,
         "total_ff": total,
         "vref_v": 0.6,
@@ -159,8 +194,10 @@ def characterize(folder, vdd):
     (folder / "parameters.json").write_text(json.dumps(mapping, indent=1) + "\n")
     params = model.parameters(mapping)
     side = sum(groups)
-    # A unit steps the top plates by 2 LSB
-    weight_error = max(abs(capacitance / (side / 64) - units) * 2 for capacitance, units in zip(groups, model.UNITS))
+    # A unit of a binary group steps the top plates by 2 LSB, the termination unit by 1 LSB
+    lsb_per_unit = [2] * (model.GROUPS - 1) + [1]
+    weight_error = max(abs(capacitance / (side / 64) - units) * scale
+                       for capacitance, units, scale in zip(groups, model.UNITS, lsb_per_unit))
     extra = [
         figure("fit_order", FIT_ORDER),
         figure("fit_rms_mv", fit_rms * 1e3),
@@ -179,7 +216,7 @@ def bench_model(folder, vdd):
     np.savetxt(folder / "model_codes.txt", result.codes, fmt="%d")
     lines += [
         figure("held_thd_dbc", result.held_thd_dbc),
-        figure("thd_64_dbc", model.held_thd_dbc(params, 283, 64, model.AMPLITUDE)),
+        figure("thd_64_dbc", model.held_thd_dbc(params, THD_CYCLES, THD_POINTS, model.AMPLITUDE)),
         figure("quantization_mv", result.quantization_mv),
         figure("ktc_mv", result.ktc_mv),
         figure("comparator_mv", result.comparator_mv),
@@ -188,21 +225,35 @@ def bench_model(folder, vdd):
     return lines
 
 
-def bench_check(folder, vdd):
-    params, lines = characterize(folder, vdd)
-    _, _, held = held_record(folder / "held_check", CHECK_FREQUENCY, CHECK_POINTS, vdd)
-    tone = spectrum.alias_bin(1, CHECK_CYCLES, CHECK_POINTS)
-    transistors = float(spectrum.thd_dbc(held, tone))
-    predicted = model.held_thd_dbc(params, CHECK_CYCLES, CHECK_POINTS, SOURCE_AMPLITUDE)
-    lines += [
-        figure("transistor_thd_dbc", transistors),
-        figure("model_thd_dbc", predicted),
-        figure("thd_delta_db", abs(predicted - transistors)),
-    ]
+def thd_figures(record, switch):
+    """Transistor THD of the thd record and the model's for the same edges, with their difference."""
+    tone = spectrum.alias_bin(1, THD_CYCLES, THD_POINTS)
+    if record.held.size != THD_POINTS:
+        raise MeasurementError(f"{record.held.size} held samples where {THD_POINTS} are needed")
+    transistors = float(spectrum.thd_dbc(record.held, tone))
+    predicted = model.record_thd_dbc(switch, record.level, record.slope, THD_CYCLES)
+    return {
+        "thd_dbc": transistors,
+        "held_amplitude_v": float(spectrum.amplitude(record.held, tone)),
+        "cm_step_mv": record.cm_step_mv,
+        "settle_mv": record.settle_mv,
+        "model_thd_dbc": predicted,
+        "thd_delta_db": abs(predicted - transistors),
+    }
+
+
+def bench_thd(folder, vdd):
+    switch, fit_rms = fit_switch(folder / "held_fit", vdd)
+    (folder / "switch.json").write_text(json.dumps(dataclasses.asdict(switch), indent=1) + "\n")
+    record = held_record(folder / "held_thd", THD_FREQUENCY, THD_POINTS, vdd)
+    lines = [figure(name, value) for name, value in thd_figures(record, switch).items()]
+    lines.append(figure("fit_rms_mv", fit_rms * 1e3))
+    print(f"thd bench: model_thd_dbc and fit_rms_mv come from the model fitted at {FIT_FREQUENCY / 1e6:g} MHz,"
+          " the other figures from the transistors' 64 held samples", flush=True)
     return lines
 
 
-BENCHES = {"model": bench_model, "check": bench_check}
+BENCHES = {"model": bench_model, "thd": bench_thd}
 
 
 def main(arguments):

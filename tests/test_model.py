@@ -54,6 +54,20 @@ def test_third_order_switch_term_gives_its_harmonic():
     assert model.held_thd_dbc(params, 71, 16) == pytest.approx(expected, abs=0.01)
 
 
+def test_switch_alone_holds_as_the_whole_parameters():
+    coefficients = [1e-3, A, 0.02, -4e-3, 3e-3, 0.05 * A**3, 1e-3]
+    params = model.parameters(ideal(held_coefficients=coefficients))
+    switch = model.Switch(tuple(coefficients), A, 71e6)
+    x, slope = model.tone(283, 64)
+    assert np.array_equal(model.held(switch, x, slope), model.held(params, x, slope))
+    assert model.record_thd_dbc(switch, x, slope, 283) == pytest.approx(model.held_thd_dbc(params, 283, 64))
+
+    # A square term alone gives a second harmonic of half its coefficient
+    square = model.Switch((0.0, A, 0.0, 4e-3, 0.0, 0.0, 0.0), A, 71e6)
+    expected = 20 * math.log10(2e-3 / A)
+    assert model.record_thd_dbc(square, x, slope, 283) == pytest.approx(expected, abs=0.01)
+
+
 def test_slope_term_adds_no_distortion():
     params = model.parameters(ideal(held_coefficients=[0.0, A, 0.01, 0.0, 0.0, 0.0, 0.0]))
     assert model.held_thd_dbc(params) < -150

@@ -112,5 +112,7 @@ let y1 = abs(real(i(vmp1) / (j(1) * omega))) * 1e15
 echo "cpn1_ff = $&y1"
 let y0 = abs(real(i(vmp0) / (j(1) * omega))) * 1e15
 echo "cpn0_ff = $&y0"
+* CPU time of the analyses, for the simulation budget
+rusage time
 .endc
 .end

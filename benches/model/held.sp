@@ -1,12 +1,14 @@
-Held samples of the sampling core for the model
+Held samples of the sampling core
+.option klu trtol=14
 .include spice/wire_loads.spice
 .include spice/adc_core.spice
 
-* Tone and record length; the model check sets its own
-.param fin=70.75meg
+* Tone, warm-up frames and record length, set by each bench
+.param fin=68.25meg
+.param warmup=4
 .param records=16
 .param tbit=5.208333n tframe={12*tbit}
-.csparam tstop={3*tbit+(records+1)*tframe+6n}
+.csparam tstop={3*tbit+(warmup+records-1)*tframe+6n}
 
 * supplies and reference
 VDDS vdds 0 {vdd}
@@ -38,7 +40,10 @@ RPD pds pd 1k
 * clock-to-output) with 80 ps edges
 VRST rst 0 {vdd}
 VCMPEN cmpen 0 0
-VTRK trk 0 pulse(0 {vdd} 0.847n 80p 80p {4*tbit-80p} {tframe})
+
+* TRK starts high so that the operating point sees the top plates tracking. With
+* them floating, KLU found no operating point at sf_hot.
+VTRK trk 0 pulse({vdd} 0 {4*tbit+0.847n} 80p 80p {8*tbit-80p} {tframe})
 VEN en 0 0
 
 XCORE vinp vinn vref ibias clks clkb pd en en en en en en en rst cmpen trk decp decn
@@ -55,5 +60,7 @@ tran 0.2n $&tstop
 let topp = v(xcore.topp)
 let topn = v(xcore.topn)
 wrdata held.txt clks vinps vinns topp topn
+* CPU time of the analyses, for the simulation budget
+rusage time
 .endc
 .end
