@@ -69,16 +69,33 @@ echo "c0_ff = $&c0_ff"
 let ctotal = abs(real(i(vtopp) / (j(1) * omega)))
 let cp = ctotal - ct
 
-* group weights against the unit of the whole side, 4 LSB a unit
+* group weights in units of the whole side
+* A unit of a binary group steps the differential by 2 LSB, because both sides
+* move. The termination unit moves one side only, so it steps by 1 LSB.
 let unit = ct / 64
-let e6 = abs(c6 / unit - 32) * 4
-let e5 = abs(c5 / unit - 16) * 4
-let e4 = abs(c4 / unit - 8) * 4
-let e3 = abs(c3 / unit - 4) * 4
-let e2 = abs(c2 / unit - 2) * 4
-let e1 = abs(c1 / unit - 1) * 4
-let e0 = abs(c0 / unit - 1) * 4
-let weight_err_lsb = max(max(max(e6, e5), max(e4, e3)), max(max(e2, e1), e0))
+let w6_units = c6 / unit
+let w5_units = c5 / unit
+let w4_units = c4 / unit
+let w3_units = c3 / unit
+let w2_units = c2 / unit
+let w1_units = c1 / unit
+let w0_units = c0 / unit
+echo "w6_units = $&w6_units"
+echo "w5_units = $&w5_units"
+echo "w4_units = $&w4_units"
+echo "w3_units = $&w3_units"
+echo "w2_units = $&w2_units"
+echo "w1_units = $&w1_units"
+echo "w0_units = $&w0_units"
+let e6 = abs(w6_units - 32)
+let e5 = abs(w5_units - 16)
+let e4 = abs(w4_units - 8)
+let e3 = abs(w3_units - 4)
+let e2 = abs(w2_units - 2)
+let e1 = abs(w1_units - 1)
+let e0 = abs(w0_units - 1)
+let weight_err_units = max(max(max(e6, e5), max(e4, e3)), max(max(e2, e1), e0))
+let weight_err_lsb = max(2 * max(max(max(e6, e5), max(e4, e3)), max(e2, e1)), e0)
 
 let side_ff = ct * 1e15
 let cx_ff = cx * 1e15
@@ -90,6 +107,9 @@ echo "cx_ff = $&cx_ff"
 echo "cp_ff = $&cp_ff"
 echo "atten = $&atten"
 echo "reach_v = $&reach_v"
+echo "weight_err_units = $&weight_err_units"
 echo "weight_err_lsb = $&weight_err_lsb"
+* CPU time of the analyses, for the simulation budget
+rusage time
 .endc
 .end

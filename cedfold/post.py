@@ -6,15 +6,19 @@ import sys
 import numpy as np
 
 from cedfold import dcfit, spectrum, wake
-from cedfold.codes import LSB, ideal_code, read_codes
-from cedfold.held import held_samples, sampling_edges
+from cedfold.codes import LSB, codes_at, ideal_code, read_codes
+from cedfold.held import sampling_edges
 from cedfold.waveform import MeasurementError, column, crossings, figure, read_table
 
 TBIT = 1 / 192e6
 TONE_CYCLES = 283
 TONE_POINTS = 64
-HELD_DELAY = 2.6e-9
 END_LEVEL = 0.6 - 2.5 * LSB
+
+# A frame's code is on the bus from 9 periods after its sampling edge (plus the
+# sequencer's clock-to-output) until the next frame's, and VALID would rise half a
+# period after it changes. Read it a period after its sampling edge's ninth period.
+PUBLISH_READ = 10 * TBIT
 
 
 def run_folder():
@@ -35,23 +39,6 @@ def differential(table, positive, negative):
     return column(table, positive) - column(table, negative)
 
 
-def thd(table, vdd):
-    """Held-sample THD of the tone and the top plates' common-mode step at the hold."""
-    time = column(table, "time")
-    edges = sampling_edges(time, column(table, "clks"), vdd)
-    held = held_samples(time, differential(table, "topp", "topn"), edges, HELD_DELAY, TONE_POINTS, skip=2)
-    common = (column(table, "topp") + column(table, "topn")) / 2
-    chosen = edges[2:2 + TONE_POINTS]
-    before = np.interp(chosen - 0.2e-9, time, common)
-    after = np.interp(chosen + HELD_DELAY, time, common)
-    tone = spectrum.alias_bin(1, TONE_CYCLES, TONE_POINTS)
-    return {
-        "thd_dbc": spectrum.thd_dbc(held, tone),
-        "held_amplitude_v": spectrum.amplitude(held, tone),
-        "cm_step_mv": float(np.mean(after - before) * 1e3),
-    }
-
-
 def convert(table, vdd):
     """SNDR of the first 64 valid codes of a coherent tone."""
     codes = [code for _, code in read_codes(table, vdd)]
@@ -67,25 +54,20 @@ def convert(table, vdd):
     }
 
 
-def sampled_inputs(table, vdd, strobes):
-    """The input that each valid code converted: the source's value at its sampling edge."""
+def frame_levels(table, vdd):
+    """The source's level at each sampling edge and the code that frame published, VALID or not."""
     time = column(table, "time")
     edges = sampling_edges(time, column(table, "clks"), vdd)
-    source = differential(table, "vinps", "vinns")
-    inputs = []
-    for strobe in strobes:
-        earlier = edges[edges < strobe - 8 * TBIT]
-        if earlier.size == 0:
-            raise MeasurementError(f"no sampling edge before the code flagged at {strobe * 1e9:.1f} ns")
-        inputs.append(float(np.interp(earlier[-1], time, source)))
-    return np.array(inputs)
+    edges = edges[edges + PUBLISH_READ <= time[-1]]
+    if edges.size == 0:
+        raise MeasurementError("no frame was converted to its end")
+    volts = np.interp(edges, time, differential(table, "vinps", "vinns"))
+    return volts, np.array(codes_at(table, vdd, edges + PUBLISH_READ), dtype=float)
 
 
 def dc_levels(table, vdd):
     """Worst code error of the sixteen DC levels after a gain and offset fit, and of the two end levels against it."""
-    flagged = read_codes(table, vdd)
-    volts = sampled_inputs(table, vdd, [time for time, _ in flagged])
-    codes = np.array([code for _, code in flagged], dtype=float)
+    volts, codes = frame_levels(table, vdd)
     inner = np.abs(volts) < END_LEVEL - 0.01
     levels = np.unique(np.round(volts[inner], 4))
     if levels.size != 16:
@@ -101,16 +83,20 @@ def dc_levels(table, vdd):
 
 
 def wake_up(table, vdd):
-    """Power-down release to the first valid code within 2 LSB of the settled code."""
+    """Each power-down release to its first valid code within 2 LSB of the settled code, worst over the releases."""
     time = column(table, "time")
     releases = crossings(time, column(table, "pd"), vdd / 2, -1)
-    if releases.size != 1:
-        raise MeasurementError(f"{releases.size} power-down releases where one is expected")
-    result = wake.wake_figures(float(releases[0]), read_codes(table, vdd))
-    return {key: result[key] for key in ("wake_us", "first_err_lsb", "settled_code", "first_valid_us")}
+    if releases.size < 2:
+        raise MeasurementError(f"{releases.size} power-down releases where several are expected")
+    result = wake.wake_figures(releases, read_codes(table, vdd))
+    figures = {key: result[key] for key in ("wake_us", "first_err_lsb", "settled_code", "first_valid_us")}
+    for number, (code, delay) in enumerate(zip(result["first_codes"], result["release_wake_us"]), start=1):
+        figures[f"first_code_{number}"] = code
+        figures[f"wake_{number}_us"] = delay
+    return figures
 
 
-BENCHES = {"thd": (thd, "thd.txt"), "convert": (convert, "codes.txt"), "dc_levels": (dc_levels, "codes.txt"),
+BENCHES = {"convert": (convert, "codes.txt"), "dc_levels": (dc_levels, "codes.txt"),
            "wake": (wake_up, "codes.txt")}
 
 
