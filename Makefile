@@ -10,7 +10,6 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 BLOCKS = clkgen sampsw cdac_array
 CORE_GDS = build/layout/sampling_core.gds
-CONVERT_RUN = build/signoff/cedfold.sim.convert/spec/convert/tt
 
 # The sign-off benches call python3 from the PATH, so the project's
 # environment goes first.
@@ -80,11 +79,19 @@ check: test rules signoff
 	@echo "Open items in signoff/pending:"
 	@cat signoff/pending
 
-# converter at tt and its spectrum
+# converter at tt and its spectrum, written under build/ and labelled with its run
+SPECTRUM_RUN = build/spectrum
 spectrum: python logic layout
-	signoff sim $(CONFIG) convert --corner tt
-	$(PYTHON) -m cedfold.plots spectrum $(CONVERT_RUN)/codes.txt doc/convert_spectrum_tt.png \
-		"signoff sim $(CONFIG) convert --corner tt, schematic"
+	@echo "spectrum: simulating convert at tt in $(SPECTRUM_RUN), about 20 minutes of one core"
+	@signoff sim $(CONFIG) convert --corner tt --out $(SPECTRUM_RUN) > $(SPECTRUM_RUN).log 2>&1 & \
+	simulation=$$!; start=$$(date +%s); \
+	while kill -0 $$simulation 2> /dev/null; do \
+		sleep 60; echo "spectrum: $$(( ($$(date +%s) - start) / 60 )) min, still simulating"; \
+	done; \
+	wait $$simulation || { tail -20 $(SPECTRUM_RUN).log; exit 1; }
+	@grep "sndr_db" $(SPECTRUM_RUN).log
+	$(PYTHON) -m cedfold.plots spectrum $(SPECTRUM_RUN)/spec/convert/tt/codes.txt $(SPECTRUM_RUN)/convert_spectrum_tt.png \
+		"signoff sim $(CONFIG) convert --corner tt, extracted sampling core, commit $$(git rev-parse --short HEAD 2> /dev/null || echo unknown)"
 
 # shortest bench of each block at the crossings of the ranges, outside CI
 crossings: python logic layout

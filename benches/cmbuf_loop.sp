@@ -48,6 +48,8 @@ let pm_deg = 180 + phugf
 let ugf_mhz = fugf / 1e6
 echo "pm_deg = $&pm_deg"
 echo "ugf_mhz = $&ugf_mhz"
+* CPU time of the analyses, for the simulation budget
+rusage time
 .endc
 
 .end

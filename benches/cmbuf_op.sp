@@ -62,6 +62,8 @@ echo "ipd_na = $&ipd_na"
 let vcm_pd_mv = vcmpd * 1e3
 echo "ivref_pd_na = $&ivref_pd_na"
 echo "vcm_pd_mv = $&vcm_pd_mv"
+* CPU time of the analyses, for the simulation budget
+rusage time
 .endc
 
 .end

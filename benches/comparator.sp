@@ -187,6 +187,8 @@ alter @lln[inductance] = 1e6
 noise v(xnz.dp, xnz.dn) VNZ dec 20 1e3 $&fnbw
 let noise_uv = inoise_total * 1e6
 echo "noise_uv = $&noise_uv"
+* CPU time of the analyses, for the simulation budget
+rusage time
 .endc
 
 .end

@@ -20,5 +20,7 @@ save valid code7 code6 code5 code4 code3 code2 code1 code0 clks vinps vinns pd
 * with 'timestep too small' (design notes, sequencer)
 tran 0.2n 4.33u 0 0.1n
 wrdata codes.txt valid code7 code6 code5 code4 code3 code2 code1 code0 clks vinps vinns pd
+* CPU time of the analyses, for the simulation budget
+rusage time
 .endc
 .end

@@ -47,6 +47,8 @@ if vds_max > hv_excess
 end
 let hv_excess_mv = (hv_excess - vecmax(v(vddh_source))) * 1000
 echo "hv_excess_mv = $&hv_excess_mv"
+* CPU time of the analyses, for the simulation budget
+rusage time
 quit
 .endc
 

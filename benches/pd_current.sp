@@ -26,5 +26,7 @@ echo "ipd_ua = $&ipd_ua"
 echo "ivdd_pd_ua = $&ivdd_ua"
 echo "ivddh_pd_ua = $&ivddh_ua"
 echo "ivref_pd_ua = $&ivref_pd_ua"
+* CPU time of the analyses, for the simulation budget
+rusage time
 .endc
 .end

@@ -27,5 +27,7 @@ let vddh_mw = pvddh * 1e3
 echo "analog_mw = $&analog_mw"
 echo "vdd_mw = $&vdd_mw"
 echo "vddh_mw = $&vddh_mw"
+* CPU time of the analyses, for the simulation budget
+rusage time
 .endc
 .end

@@ -70,6 +70,8 @@ echo "ron_n_0v9_ohm = $&ron_n_0v9_ohm"
 echo "gon_p_0v3_us = $&gon_p_0v3_us"
 echo "gon_p_0v6_us = $&gon_p_0v6_us"
 echo "gon_p_0v9_us = $&gon_p_0v9_us"
+* CPU time of the analyses, for the simulation budget
+rusage time
 quit
 .endc
 

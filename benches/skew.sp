@@ -35,6 +35,8 @@ Sampling core turn-off skew
 set num_threads=1
 save v(xcore.ckn) v(xcore.ckp) v(smp)
 run
+* CPU time of the analyses, for the simulation budget
+rusage time
 quit
 .endc
 

@@ -167,9 +167,7 @@ def thd_skew(run, image, label):
 def level_errors(table, vdd):
     """The sixteen levels and their code errors after the gain and offset fit."""
     worst = post.dc_levels(table, vdd)["max_err_lsb"]
-    flagged = read_codes(table, vdd)
-    volts = post.sampled_inputs(table, vdd, [time for time, _ in flagged])
-    codes = np.array([code for _, code in flagged], dtype=float)
+    volts, codes = post.frame_levels(table, vdd)
     inner = np.abs(volts) < post.END_LEVEL - 0.01
     errors = dcfit.fit(volts[inner], codes[inner])["errors_lsb"]
 

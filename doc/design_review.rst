@@ -153,7 +153,8 @@ are the reviewers' hand estimates, not simulations.
      - The group latch and the sequencer sample the decision at different
        times. Candidate fixes record the bit at the following rising edge with
        a delayed clear, or take it from the enabled group's latch.
-     - The pending item ``unresolved_comparison``.
+     - The fix built for S1 (one grant decides the move and the recorded
+       bit), covered by ``late_decision``.
    * - C2
      - In the same fix, a short DECRP pulse at about 8.18 uV leaves the group's
        SP latch undecided, its default path then sets SN too, and 0.81 mA
@@ -161,13 +162,14 @@ are the reviewers' hand estimates, not simulations.
      - fix withdrawn
      - A default set must also reset SP, and the group latch must resolve well
        within the 0.9 ns before the next enable.
-     - The pending item ``unresolved_comparison``.
+     - The fix built for S1, covered by ``late_decision``, and the sticky
+       grant of L3, covered by ``runt``.
    * - C3
      - An unresolved termination comparison repeats in the last comparison,
        so the code lands 1 LSB beyond the transition, not 1/2 LSB.
      - minor
      - Stated here. The termination group has no next enable to move it.
-     - The pending item ``unresolved_comparison``.
+     - None committed. The error is at most 1 LSB.
    * - D1
      - Review of the built fix. The plates, STATE and CODE come from the same
        grant, so the agreement count alone cannot catch a forced move that
@@ -193,7 +195,8 @@ are the reviewers' hand estimates, not simulations.
        at ss_cold held RP at 0.41 to 0.49 V for about 1 ns, granted GN
        0.35 ns after the force request, and kept GN when RP later resolved
        high, with no crowbar.
-     - None committed. Stated here.
+     - None committed at the time. The ``runt`` bench, added with the sticky
+       grant of L3, steps the height of a half-set request.
    * - D4
      - Eight converter runs a corner cost about 4 CPU minutes, against the
        30-minute aim of the whole CI run.
@@ -209,16 +212,6 @@ are the reviewers' hand estimates, not simulations.
        ``dac_settle`` reads 0.0044 LSB at ss_cold against 0.25 LSB.
      - Row ``dac_residue``, at every corner.
 
-The same review worked these cases through the fix and found that they held:
-a decision 0.11 ns before the falling edge (C1), a half-set RP (C2, in
-simulation at ss_cold), an unresolved termination comparison (C3, at most
-1 LSB), no decision at all in the 32-unit group's period (GN 0.55 ns after the
-enable fell at ss_cold, in simulation), a decision as the enable falls (cannot
-occur, since DECR is low within 0.3 ns of the falling edge), the first period
-with RST falling as EN6 rises, the reset between frames, power-down in
-mid-frame (the filter held GN under 12 mV at ss_cold and ff_hot, with a thin
-margin), the gain group while SMP is high, and the determinism of the bench
-(``alterparam`` and ``reset`` restart the d_cosim model).
    * - G1
      - Group 2's bus couples about 60 fF to its neighbours in the drawn array,
        so a 0.5 um VCM switch left BP2 at 0.574 V at the 2.6 ns read at
@@ -252,3 +245,15 @@ The same review found that the reach with groups 4 and 2 together comes to
 array, that group 2's weight is unchanged once it is back at VCM, and that the
 added switch's kT/C (about 15 uV at the top plate), its charge injection
 (wiped by the return to VCM) and power-down hold.
+
+The review of the built fix of S1 (cases D1 to D5) also worked these cases
+through it and found that they held:
+a decision 0.11 ns before the falling edge (C1), a half-set RP (C2, in
+simulation at ss_cold), an unresolved termination comparison (C3, at most
+1 LSB), no decision at all in the 32-unit group's period (GN 0.55 ns after the
+enable fell at ss_cold, in simulation), a decision as the enable falls (cannot
+occur, since DECR is low within 0.3 ns of the falling edge), the first period
+with RST falling as EN6 rises, the reset between frames, power-down in
+mid-frame (the filter held GN under 12 mV at ss_cold and ff_hot, with a thin
+margin), the gain group while SMP is high, and the determinism of the bench
+(``alterparam`` and ``reset`` restart the d_cosim model).

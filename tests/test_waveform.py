@@ -111,12 +111,12 @@ def test_post_fails_without_a_figure_on_a_garbled_table(tmp_path, monkeypatch, c
 def test_post_fails_on_a_missing_table(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    assert post.main(["thd"]) == 1
+    assert post.main(["dc_levels"]) == 1
     assert capsys.readouterr().out == ""
 
 
-def converter_record(levels, codes_out, tbit=1 / 192e6, step=50e-12):
-    """A converter run: one level a frame, its code flagged 9.5 periods after the sampling edge."""
+def converter_record(levels, codes_out, tbit=1 / 192e6, step=50e-12, withheld=0):
+    """A converter run: one level a frame, its code flagged 9.5 periods after the sampling edge after the first few."""
     frame = 12 * tbit
     first = 3 * tbit
     length = first + (len(levels) + 1) * frame
@@ -127,7 +127,8 @@ def converter_record(levels, codes_out, tbit=1 / 192e6, step=50e-12):
     for index, level in enumerate(levels):
         vin[time >= first + (index - 1) * frame + 2 * tbit] = level
     changes = [(first + index * frame + 9 * tbit, code) for index, code in enumerate(codes_out)]
-    table = strobe_record(changes, [edge + tbit / 2 for edge, _ in changes], tbit=tbit, step=step, length=length)
+    strobes = [edge + tbit / 2 for edge, _ in changes[withheld:]]
+    table = strobe_record(changes, strobes, tbit=tbit, step=step, length=length)
     table["time"] = time
     table["clks"] = clks
     table["vinps"] = 0.6 + vin / 2
@@ -161,3 +162,22 @@ def test_dc_levels_need_all_sixteen_levels():
     ideal = ideal_codes(LEVELS)
     with pytest.raises(MeasurementError):
         post.dc_levels(converter_record(LEVELS[2:], ideal[2:]), VDD)
+
+
+def test_dc_levels_read_the_frames_whose_valid_is_withheld():
+    ideal = ideal_codes(LEVELS)
+    result = post.dc_levels(converter_record(LEVELS, ideal, withheld=4), VDD)
+    assert result["max_err_lsb"] < 0.6
+
+
+def test_dc_levels_see_a_wrong_code_in_a_withheld_frame():
+    wrong = ideal_codes(LEVELS)
+    wrong[1] += 3
+    result = post.dc_levels(converter_record(LEVELS, wrong, withheld=4), VDD)
+    assert result["max_err_lsb"] > 2
+
+
+def test_code_read_outside_the_record_fails():
+    table = strobe_record([(10e-9, 200)], [12.6e-9])
+    with pytest.raises(MeasurementError):
+        codes.codes_at(table, VDD, [250e-9])
