@@ -1,9 +1,8 @@
 * Converter testbench fixture
 
-* Set the truncation tolerance that XSPICE decks otherwise lose (ngspice cuts it
-* to 1 when XSPICE elements are present), and solve with KLU (design notes,
-* simulation budget)
-.option klu xtrtol=14
+* Keep the usual truncation tolerance. ngspice cuts it to 1 when XSPICE
+* elements are present, which nearly doubled the timepoints of a converter run.
+.option xtrtol=7
 
 .include spice/wire_loads.spice
 .include spice/adc_core.spice

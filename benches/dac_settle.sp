@@ -1,6 +1,5 @@
 DAC settling of every group on the sampling core
 .include spice/wire_loads.spice
-.option klu
 
 * One comparison every four periods, so each group's step has settled before the
 * next group moves. The decision comes 1.5 ns after the comparator's clock edge

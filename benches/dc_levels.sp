@@ -1,34 +1,36 @@
 Whole converter on sixteen DC levels
 .include benches/converter.inc
 
-* levels at (k + 0.5)/16 of full scale, one a frame from the first, 1 ns steps,
+* levels at (k + 0.5)/16 of full scale, one a frame from the second, 1 ns steps,
 * then 2.5 LSB inside each end of full scale
-* The four frames after start, whose VALID the sequencer withholds, carry levels
-* too, because every frame's code is read on the bus when it is published.
+* The frames whose VALID the sequencer withholds after start carry levels too,
+* because every frame's code is read on the bus when it is published. The first
+* frame carries none: TRK rises a period after start, and at sf_hot the level
+* shifter's slow tracking edge comes after the first sampling edge.
 * Each step falls 52 ns after a sampling edge, while the switches track. A step
 * during a conversion reaches the held top plates through the off switches'
 * drain-source coupling (about 2 fF a side in the drawn core), which moved the
 * code of the level being converted by up to 2 LSB.
 VINPS vinps 0 pwl(
-+ 0.0000n 0.318750 67.5917n 0.318750 68.5917n 0.356250 130.0917n 0.356250
-+ 131.0917n 0.393750 192.5917n 0.393750 193.5917n 0.431250 255.0917n 0.431250
-+ 256.0917n 0.468750 317.5917n 0.468750 318.5917n 0.506250 380.0917n 0.506250
-+ 381.0917n 0.543750 442.5917n 0.543750 443.5917n 0.581250 505.0917n 0.581250
-+ 506.0917n 0.618750 567.5917n 0.618750 568.5917n 0.656250 630.0917n 0.656250
-+ 631.0917n 0.693750 692.5917n 0.693750 693.5917n 0.731250 755.0917n 0.731250
-+ 756.0917n 0.768750 817.5917n 0.768750 818.5917n 0.806250 880.0917n 0.806250
-+ 881.0917n 0.843750 942.5917n 0.843750 943.5917n 0.881250 1005.0917n 0.881250
-+ 1006.0917n 0.305859 1067.5917n 0.305859 1068.5917n 0.894141)
++ 0.0000n 0.318750 130.0917n 0.318750 131.0917n 0.356250 192.5917n 0.356250
++ 193.5917n 0.393750 255.0917n 0.393750 256.0917n 0.431250 317.5917n 0.431250
++ 318.5917n 0.468750 380.0917n 0.468750 381.0917n 0.506250 442.5917n 0.506250
++ 443.5917n 0.543750 505.0917n 0.543750 506.0917n 0.581250 567.5917n 0.581250
++ 568.5917n 0.618750 630.0917n 0.618750 631.0917n 0.656250 692.5917n 0.656250
++ 693.5917n 0.693750 755.0917n 0.693750 756.0917n 0.731250 817.5917n 0.731250
++ 818.5917n 0.768750 880.0917n 0.768750 881.0917n 0.806250 942.5917n 0.806250
++ 943.5917n 0.843750 1005.0917n 0.843750 1006.0917n 0.881250 1067.5917n 0.881250
++ 1068.5917n 0.305859 1130.0917n 0.305859 1131.0917n 0.894141)
 VINNS vinns 0 pwl(
-+ 0.0000n 0.881250 67.5917n 0.881250 68.5917n 0.843750 130.0917n 0.843750
-+ 131.0917n 0.806250 192.5917n 0.806250 193.5917n 0.768750 255.0917n 0.768750
-+ 256.0917n 0.731250 317.5917n 0.731250 318.5917n 0.693750 380.0917n 0.693750
-+ 381.0917n 0.656250 442.5917n 0.656250 443.5917n 0.618750 505.0917n 0.618750
-+ 506.0917n 0.581250 567.5917n 0.581250 568.5917n 0.543750 630.0917n 0.543750
-+ 631.0917n 0.506250 692.5917n 0.506250 693.5917n 0.468750 755.0917n 0.468750
-+ 756.0917n 0.431250 817.5917n 0.431250 818.5917n 0.393750 880.0917n 0.393750
-+ 881.0917n 0.356250 942.5917n 0.356250 943.5917n 0.318750 1005.0917n 0.318750
-+ 1006.0917n 0.894141 1067.5917n 0.894141 1068.5917n 0.305859)
++ 0.0000n 0.881250 130.0917n 0.881250 131.0917n 0.843750 192.5917n 0.843750
++ 193.5917n 0.806250 255.0917n 0.806250 256.0917n 0.768750 317.5917n 0.768750
++ 318.5917n 0.731250 380.0917n 0.731250 381.0917n 0.693750 442.5917n 0.693750
++ 443.5917n 0.656250 505.0917n 0.656250 506.0917n 0.618750 567.5917n 0.618750
++ 568.5917n 0.581250 630.0917n 0.581250 631.0917n 0.543750 692.5917n 0.543750
++ 693.5917n 0.506250 755.0917n 0.506250 756.0917n 0.468750 817.5917n 0.468750
++ 818.5917n 0.431250 880.0917n 0.431250 881.0917n 0.393750 942.5917n 0.393750
++ 943.5917n 0.356250 1005.0917n 0.356250 1006.0917n 0.318750 1067.5917n 0.318750
++ 1068.5917n 0.894141 1130.0917n 0.894141 1131.0917n 0.305859)
 RINP vinps vinp 50
 RINN vinns vinn 50
 
@@ -48,7 +50,7 @@ set wr_vecnames
 save valid code7 code6 code5 code4 code3 code2 code1 code0 clks vinps vinns pd
 * Limit the step to 0.1 ns, because near-balanced last comparisons stopped ngspice
 * with 'timestep too small' (design notes, sequencer)
-tran 0.2n 1.132u 0 0.1n
+tran 0.2n 1.194u 0 0.1n
 wrdata codes.txt valid code7 code6 code5 code4 code3 code2 code1 code0 clks vinps vinns pd
 * CPU time of the analyses, for the simulation budget
 rusage time

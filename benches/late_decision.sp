@@ -1,5 +1,5 @@
 Late and unresolved decisions against the recorded code
-.option klu xtrtol=14
+.option xtrtol=7
 
 .include spice/wire_loads.spice
 .include spice/adc_core.spice
@@ -102,6 +102,8 @@ while step < steps
   alterparam width = $&width
   reset
   tran 0.1n $&tstop
+  * CPU time of this run, for the simulation budget
+  rusage time
 
   * decision: the first rise of either raw output after the held-back edge
   * The period ends for the comparator when its own clock falls and the
@@ -219,8 +221,6 @@ echo "disagreements = $&disagreements"
 echo "force_margin_ns = $&force_margin_ns"
 echo "ivref_max_ma = $&ivref_max_ma"
 echo "ivref_hold_ua = $&ivref_hold_ua"
-* CPU time of the analyses, for the simulation budget
-rusage time
 quit
 .endc
 .end

@@ -1,5 +1,5 @@
 Runt decisions against the group states and the code
-.option klu xtrtol=14
+.option xtrtol=7
 
 .include spice/wire_loads.spice
 .include benches/sequencer.inc
@@ -121,6 +121,8 @@ while step < steps
   alterparam height = $&height
   reset
   tran 0.1n $&tstop
+  * CPU time of this run, for the simulation budget
+  rusage time
   let vdd_now = v(vdd)[0]
   let vhalf = vdd_now / 2
   let mismatch = 0
@@ -266,8 +268,6 @@ echo "flip_height_mv = $&height_mv"
 echo "disagreements = $&disagreements"
 echo "plate_move_mv = $&move_mv"
 echo "grant_midrail_ns = $&midrail_ns"
-* CPU time of the analyses, for the simulation budget
-rusage time
 quit
 .endc
 .end

@@ -12,7 +12,7 @@ import numpy as np
 from cedfold import dcfit, post, spectrum
 from cedfold.codes import read_codes
 from cedfold.plots import plot_spectrum
-from cedfold.waveform import MeasurementError, column, read_table
+from cedfold.waveform import MeasurementError, column, crossings, read_table
 
 matplotlib.use("Agg")
 
@@ -212,36 +212,37 @@ def wake_sequence(run, image, label):
         raise MeasurementError(f"wake at tt: {error}") from None
 
     # decode the bus at every timepoint
-    time = column(table, "time") * 1e6
+    time = column(table, "time")
     bits = np.array([column(table, f"code{bit}") > vdd / 2 for bit in range(7, -1, -1)], dtype=int)
     bus = (2 ** np.arange(7, -1, -1)) @ bits
-    release = flagged[0][0] * 1e6 - figures["first_valid_us"]
-    first = flagged[0][0] * 1e6
+    releases = crossings(time, column(table, "pd"), vdd / 2, -1)
+    firsts = [next((edge, code) for edge, code in flagged if edge > release) for release in releases]
 
     # stack PD, VALID and CODE
     figure, (pd_axes, valid_axes, code_axes) = new_figure(
         4.4, f"{label}. Waveforms of wake at tt.", rows=3, sharex=True)
     for axes, name in ((pd_axes, "pd"), (valid_axes, "valid")):
-        axes.plot(time, column(table, name), linewidth=0.8)
+        axes.plot(time * 1e6, column(table, name), linewidth=0.8)
         axes.set_ylabel(name.upper() + " (V)", fontsize=8)
         axes.set_ylim(-0.2, vdd * 1.2)
-    code_axes.plot(time, bus, linewidth=0.8, label="CODE bus")
+    code_axes.plot(time * 1e6, bus, linewidth=0.8, label="CODE bus")
     code_axes.plot([edge * 1e6 for edge, _ in flagged], [code for _, code in flagged], "o", markersize=3,
                    label="code at VALID")
-    code_axes.plot(first, flagged[0][1], "o", markersize=9, fillstyle="none", color="red",
-                   label=f"first valid code {flagged[0][1]}, {figures['first_valid_us']:.3f} us after release")
+    code_axes.plot([edge * 1e6 for edge, _ in firsts], [code for _, code in firsts], "o", markersize=9,
+                   fillstyle="none", color="red", label="first valid code after each release")
     code_axes.set_ylim(-10, 280)
     code_axes.set_ylabel("CODE", fontsize=8)
     code_axes.set_xlabel("Time (us)")
     code_axes.legend(fontsize=7, loc="lower right")
-    for axes in (pd_axes, valid_axes, code_axes):
-        axes.axvline(release, color="gray", linestyle=":", linewidth=1)
-        axes.axvline(first, color="red", linestyle=":", linewidth=1)
-    pd_axes.set_title(f"Wake-up at tt, first valid code {figures['first_valid_us']:.3f} us after PD falls",
-                      fontsize=10)
+    for release, (first, _) in zip(releases, firsts):
+        for axes in (pd_axes, valid_axes, code_axes):
+            axes.axvline(release * 1e6, color="gray", linestyle=":", linewidth=1)
+            axes.axvline(first * 1e6, color="red", linestyle=":", linewidth=1)
+    pd_axes.set_title(f"Wake-up at tt from {releases.size} releases, first valid code within 2 LSB "
+                      f"at most {figures['wake_us']:.3f} us after PD falls", fontsize=10)
     save(figure, image)
-    return (f"first valid code {flagged[0][1]} at {figures['first_valid_us']:.3f} us after release, "
-            f"error {figures['first_err_lsb']:.0f} LSB, within 2 LSB at {figures['wake_us']:.3f} us")
+    return (f"first valid codes {[code for _, code in firsts]} after {releases.size} releases, "
+            f"error at most {figures['first_err_lsb']:.0f} LSB, within 2 LSB at most {figures['wake_us']:.3f} us")
 
 
 PLOTS = [

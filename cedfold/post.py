@@ -55,9 +55,14 @@ def convert(table, vdd):
 
 
 def frame_levels(table, vdd):
-    """The source's level at each sampling edge and the code that frame published, VALID or not."""
+    """The source's level at each sampling edge after the first and the code that frame published, VALID or not.
+
+    The first frame is left out, because the switches first track only once the
+    sequencer has raised TRK and the level shifter has flipped, which at sf_hot
+    comes after the first sampling edge.
+    """
     time = column(table, "time")
-    edges = sampling_edges(time, column(table, "clks"), vdd)
+    edges = sampling_edges(time, column(table, "clks"), vdd)[1:]
     edges = edges[edges + PUBLISH_READ <= time[-1]]
     if edges.size == 0:
         raise MeasurementError("no frame was converted to its end")

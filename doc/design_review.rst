@@ -257,3 +257,127 @@ with RST falling as EN6 rises, the reset between frames, power-down in
 mid-frame (the filter held GN under 12 mV at ss_cold and ff_hot, with a thin
 margin), the gain group while SMP is high, and the determinism of the bench
 (``alterparam`` and ``reset`` restart the d_cosim model).
+
+Review of the landed converter
+------------------------------
+
+The landed converter with its drawn core, the model and the routed sequencer
+was read as a design review: every netlist, layout script, bench and model
+file, a CPU profile of the whole sign-off, and cases kept out of the project
+on the extracted core. The findings below are the ones that this change
+mends, under the review's numbers, and E1, which this change adds. The
+review's figures come from its own runs, and the covering figures from the
+runs named in the design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - L1
+     - The ``.ci/run`` of the landed converter took 7006 s of the 7200 s that
+       CI allows. The sign-off was about 588 CPU minutes, half of it the 20
+       seeds of ``dc_levels``, at 8.4 to 8.7 CPU minutes per simulated
+       microsecond of a converter deck of 669 MOS.
+     - blocks every landing
+     - ``cdac_switch`` redrawn with 225 MOS (517 before), ``dc_levels``
+       converting in the frames whose VALID is withheld, shorter
+       ``late_decision`` cases, and one held-sample run for ``thd`` and the
+       model's agreement in place of ``thd`` and ``model_check``. The solver
+       settings proposed with the finding (KLU, and a truncation tolerance of
+       14) were measured and not taken: they saved 4 to 15%, moved held
+       samples by up to 0.14 LSB, and KLU found no operating point where the
+       top plates float.
+     - The per-bench CPU table and wall time of the final ``.ci/run``, and
+       the comparison of the solver settings, in the design notes.
+   * - L2
+     - ``thd`` read its held samples 2.6 ns after the edge, before the gain
+       groups' return at ss_cold and during it at sf_hot, while the model
+       read at 4.5 ns (4.1 and 4.6 dB apart). ``model_check`` compared 16
+       samples at 71 MHz, where harmonics 2 to 9 fold onto every bin but DC
+       and the tone.
+     - the row can pass untrue
+     - Every held sample is read at 4.75 ns, after the return at every corner
+       and before the first comparison. ``thd`` is a command bench that runs
+       the 64-point transistor deck and the model, whose switch is fitted on
+       its own run at 68.25 MHz.
+     - Locked row ``model_agreement`` on ``thd.thd_delta_db`` at every
+       corner.
+   * - L3
+     - In ``cdac_switch`` the grant was A = NAND(RP, B). A runt decision that
+       holds RP near mid-rail (0.41 to 0.49 V for about 1 ns at ss_cold, case
+       D3) can grant P while QN is low, and if RP then resolves low, the force
+       term grants N after the lower bits were decided against P. Plates and
+       code agree at the read, so ``late_decision`` passes.
+     - rare wrong codes of a group's weight
+     - One grant cell a group, in which the first side to fall blocks the
+       other and holds until RST through its own keeper. An undecided group
+       is forced to N by the next group's enable.
+     - ``runt``: a runt of stepped height on group 6's decision, plates,
+       states and code compared at every later comparator edge (row
+       ``runt_agreement``, every corner). A copy with the force NMOS moved past
+       the blocker reads 448 disagreements at ss_cold.
+   * - L8a
+     - ``wake`` converted +0.2 V differential, where an error of VCM cancels
+       between the sides, and read 0.341 us at every corner, which is the
+       frame counter.
+     - figure cannot fail
+     - ``wake`` converts +0.55 V and releases PD three times, at 1.75, 5.75
+       and 9.75 periods after a sampling edge, with a stale sample of -0.55 V
+       held through each power-down.
+     - ``wake`` and ``wake_first_valid`` at every corner. A copy of the
+       sequencer that withholds VALID for no frame reads a first-code error
+       of 237 LSB at tt. A VCM held at VSS through the first valid
+       conversion's sample moved no code, so the bench cannot show a VCM
+       error.
+   * - L8b
+     - ``dac_settle`` ran the schematic array with an ideal 0.3 V VCM through
+       100 ohm, while the drawn buses add about 18 fF a side and couple up to
+       60 fF into groups held by VCM switches.
+     - figure untrue
+     - ``dac_settle`` runs the drawn core with ``cdac_switch`` and
+       ``cmbuf``, one group at a time, and reads every group's residue at the
+       next comparator edge.
+     - Row ``dac_residue``, at every corner.
+   * - L8c
+     - ``cdac_cap`` counted 4 LSB a unit where the model counts 2.
+     - figure untrue
+     - 2 LSB a unit of a binary group and 1 LSB for the termination unit, in
+       ``cdac_cap`` and the model bench.
+     - ``cdac_cap`` prints each group's weight in units.
+   * - L9
+     - The ``tool:`` item ``core_top_cell_substrate`` claimed that shapes in
+       the core's top cell extract without substrate capacitance. signoff
+       flattens the GDS before it extracts, and a 10 um Metal1 loop joined to
+       the CKP strap with vias raised CKP's capacitance to VSS from 4.62 to
+       123.42 fF.
+     - a fault candidate lost
+     - The item is removed, and the long CKP route is drawn again as a planted
+       layout fault, joined to CKP.
+     - Fault ``sampling_core_long_ckp_route`` on ``skew``, caught at every
+       corner (21.5 to 37.0 ps).
+   * - E1
+     - The architecture wants CKN and CKP edges under 100 ps, and ``skew``
+       printed them (``ckn_fall_ps`` 92 ps at sf_hot), but no row held them.
+     - slow edges unguarded
+     - Rows of the project's own on both sampling edges.
+     - ``ckn_fall`` and ``ckp_rise``, at every corner. The weak CKP driver
+       reads at most 91.3 ps and stays a listed miss.
+   * - L12
+     - The README and datasheet said that the held charge stops at one
+       instant because NMOS and PMOS turn off together, though the hv PMOS
+       never conducts (R2). The hv excess was quoted at ss_cold (3.09 V)
+       while the rating is broken at ff_hot. ``make spectrum`` overwrote a
+       committed plot, labelled it 'schematic' and printed nothing for half
+       an hour. The README lacked Yosys and OpenROAD. Figures disagreed
+       between documents, and this document cited a removed item.
+     - misleads users
+     - The documents say what the circuit does, quote the largest voltage
+       and its corner, name the run of every figure, and list every tool and
+       target. ``make spectrum`` writes under ``build/`` and reports its
+       progress.
+     - Reading.

@@ -115,8 +115,11 @@ def test_post_fails_on_a_missing_table(tmp_path, monkeypatch, capsys):
     assert capsys.readouterr().out == ""
 
 
-def converter_record(levels, codes_out, tbit=1 / 192e6, step=50e-12, withheld=0):
-    """A converter run: one level a frame, its code flagged 9.5 periods after the sampling edge after the first few."""
+def converter_record(levels, codes_out, tbit=1 / 192e6, step=50e-12, withheld=0, first_code=127):
+    """A converter run: a first frame that tracked nothing, then one level a frame, each code flagged 9.5 periods
+    after its sampling edge from the fifth frame on if VALID is withheld."""
+    levels = [levels[0]] + list(levels)
+    codes_out = [first_code] + list(codes_out)
     frame = 12 * tbit
     first = 3 * tbit
     length = first + (len(levels) + 1) * frame
@@ -175,6 +178,12 @@ def test_dc_levels_see_a_wrong_code_in_a_withheld_frame():
     wrong[1] += 3
     result = post.dc_levels(converter_record(LEVELS, wrong, withheld=4), VDD)
     assert result["max_err_lsb"] > 2
+
+
+def test_dc_levels_leave_out_the_first_frame():
+    ideal = ideal_codes(LEVELS)
+    result = post.dc_levels(converter_record(LEVELS, ideal, withheld=4, first_code=0), VDD)
+    assert result["max_err_lsb"] < 0.6
 
 
 def test_code_read_outside_the_record_fails():

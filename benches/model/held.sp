@@ -1,5 +1,4 @@
 Held samples of the sampling core
-.option klu trtol=14
 .include spice/wire_loads.spice
 .include spice/adc_core.spice
 
@@ -41,8 +40,8 @@ RPD pds pd 1k
 VRST rst 0 {vdd}
 VCMPEN cmpen 0 0
 
-* TRK starts high so that the operating point sees the top plates tracking. With
-* them floating, KLU found no operating point at sf_hot.
+* TRK starts high so that the operating point sees the top plates tracking
+* rather than floating (with KLU they found no operating point at sf_hot).
 VTRK trk 0 pulse({vdd} 0 {4*tbit+0.847n} 80p 80p {8*tbit-80p} {tframe})
 VEN en 0 0
 

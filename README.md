@@ -1,6 +1,6 @@
 # Cedfold
 
-Cedfold is an 8-bit, 16 MS/s differential SAR ADC hard macro on IHP SG13G2. It undersamples the 68 to 72 MHz IF band of a satellite-link receiver and folds it to 4 to 8 MHz, so the radio needs no second mixer. The input is sampled on the top plates of a binary-weighted capacitive DAC by thick-oxide transmission-gate switches. A clock generator on the 3.3 V supply turns the NMOS and PMOS of each switch off within one window of a few picoseconds, so the held charge stops tracking the input at one instant. A StrongARM comparator decides one bit per 192 MHz bit-clock period and steers the active DAC group directly, and a SystemVerilog sequencer delivers an offset-binary code with a valid strobe.
+Cedfold is an 8-bit, 16 MS/s differential SAR ADC hard macro on IHP SG13G2. It undersamples the 68 to 72 MHz IF band of a satellite-link receiver and folds it to 4 to 8 MHz, so the radio needs no second mixer. The input is sampled on the top plates of a binary-weighted capacitive DAC by thick-oxide transmission-gate switches. Their PMOS, with its well at VDDH, never conducts over the input range, so the NMOS sets the sampling instant and the PMOS balances the NMOS's gate feedthrough. A clock generator on the 3.3 V supply turns both gates over within a few picoseconds of each other, so the two feedthrough charges land on the held charge at the instant the NMOS turns off. A StrongARM comparator decides one bit per 192 MHz bit-clock period and steers the active DAC group directly, and a SystemVerilog sequencer delivers an offset-binary code with a valid strobe.
 
 ```
  VINP,VINN ─► sampsw ─TOPP,TOPN─┬─► comparator ─DECP─► sequencer ─► CODE[7:0], VALID
@@ -78,19 +78,17 @@ The picture is drawn by `make layout-plot` (`cedfold/layout_plot.py`, with KLayo
 
 ## Use
 
-You need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Magic, Python 3 with its `venv` module, and the project's sign-off tool `signoff`, which judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. Both make targets below build the Python environment they need in `build/venv` (NumPy, pytest, Matplotlib and KLayout's Python module, installed from PyPI) and draw the sampling core before they simulate it.
+You need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Magic, Yosys, OpenROAD with the OpenROAD flow scripts under `FLOW_HOME` (default `/opt/orfs/flow`), KLayout, Python 3 with its `venv` module, and the project's sign-off tool `signoff`, which judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. The make targets build the Python environment they need in `build/venv` (NumPy, pytest, Matplotlib and KLayout's Python module, installed from PyPI), and those that simulate draw the sampling core first.
 
-Run the converter at tt on a 70.75 MHz tone and write its spectrum to `doc/convert_spectrum_tt.png`:
-
-```
-make spectrum
-```
-
-Build everything and pass the tests (the measurement and logic tests, the latch-up and wide-metal rules on the drawn core, the sign-off of the core and of the converter, then the open items):
-
-```
-make check
-```
+| Target | What it does | Wall time on 8 cores |
+|---|---|---|
+| `make test` | the measurement code's pytest tests and the sequencer's testbench and reset test | TEST_TIME |
+| `make rules` | the latch-up and wide-metal rules measured on the drawn core | RULES_TIME |
+| `make layout-plot` | draws `doc/sampling_core.png` from the drawn core | under a minute |
+| `make spectrum` | runs `convert` at tt and draws its spectrum to `build/spectrum/convert_spectrum_tt.png`, printing its progress once a minute | SPECTRUM_TIME |
+| `make signoff` | the sign-off of the drawn core, then of the converter | SIGNOFF_TIME |
+| `make check` | `test`, `rules` and `signoff`, then prints the open items | CHECK_TIME |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI | not timed with this design |
 
 `.ci/run` installs the system packages it needs and runs `make check`.
 

@@ -2,7 +2,7 @@
 
 Cedfold is an 8-bit, 16 MS/s differential SAR ADC hard macro on IHP SG13G2. It is meant for the IF receiver of a satellite-link radio. It undersamples the 68 to 72 MHz IF band and folds it to 4 to 8 MHz, so the radio needs no second mixer. A tone at f appears at f - 64 MHz, without spectral inversion.
 
-The input is sampled on the top plates of a binary-weighted capacitive DAC by thick-oxide transmission-gate switches. A clock generator on VDDH turns the NMOS and PMOS of each switch off within a few picoseconds of each other, so the held charge stops tracking the input at one instant. A StrongARM comparator then decides one bit per CLKB period, and a SystemVerilog sequencer delivers the result as an offset-binary code with a valid strobe. A common-mode buffer derives VCM (VREF/2) from VREF inside the macro.
+The input is sampled on the top plates of a binary-weighted capacitive DAC by thick-oxide transmission-gate switches. The PMOS of each switch never conducts over the input range, because its well sits at VDDH, so the NMOS sets the on-resistance and the sampling instant, and the PMOS balances the NMOS's gate feedthrough. A clock generator on VDDH turns the two gates over within a few picoseconds of each other, so both feedthrough charges land on the held charge at the instant the NMOS turns off. A StrongARM comparator then decides one bit per CLKB period, and a SystemVerilog sequencer delivers the result as an offset-binary code with a valid strobe. A common-mode buffer derives VCM (VREF/2) from VREF inside the macro.
 
 ## Pins
 
@@ -34,7 +34,7 @@ The input is sampled on the top plates of a binary-weighted capacitive DAC by th
 
 Full scale is 1.2 Vpp differential, so one LSB is 4.6875 mV. Code 0 stands for -0.6 V and code 255 for +0.6 V - 1 LSB. A -1 dBFS tone is 0.535 V peak differential.
 
-Note that VDDH reaches 3.6 V at the top of its range, which is above the 3.3 V that the kit allows on the gate of an hv device (SG13G2 process specification, Process Control Parameters) and above the range to which the kit's hv models were fitted. The clock generator's edges also overshoot their rails, so the hv devices of the sampling core see up to VDDH plus about 95 mV (at ss_cold). The sign-off row that bounds this excess at 50 mV (`hv_excess`) is not met.
+Note that VDDH reaches 3.6 V at the top of its range, which is above the 3.3 V that the kit allows on the gate of an hv device (SG13G2 process specification, Process Control Parameters) and above the range to which the kit's hv models were fitted. The clock generator's edges also overshoot their rails, so the largest voltage between two terminals of an hv device in the sampling core is 3.685 V, at ff_hot (VDDH 3.6 V plus 85 mV). The excess over VDDH is largest at ss_cold (94.5 mV, 3.09 V in all), and the crossings of the ranges read up to 122 mV over VDDH (fs at 1.32 V, VDDH 3.0 V and 125 C). The sign-off row that bounds the excess at 50 mV (`hv_excess`) is not met.
 
 ## Timing
 

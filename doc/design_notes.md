@@ -55,6 +55,9 @@ Each failure met while designing is kept here with its cause and fix, block by b
 | The 32-unit plate crossed half its step 0.61 ns after DECRP at ss_cold, against 0.33 ns before the arbiter. | Three more gates (the NAND pair, the filter and a driver) between the request latch and the switches. | The request latch outputs, the NAND pair and the filter were doubled to 0.54 ns. `dac_settle` reads a residue of 0.0044 LSB at ss_cold, so the rest was not pursued. |
 | `late_decision` found no decision at full width at ss_cold with a 12 mV residue. | Its first frame started with the top plates at 0 V from the operating point, and the first tracking edge kicked VCM from 0.30 to 0.46 V. The comparisons then ran at a 0.40 V common mode. | The bench starts the top plates at the input's common mode with `.ic`. The converter benches withhold VALID for four frames, which covers the same recovery. |
 | The decision margin could not come below 150 ps when measured to the CLKB falling edge. | The comparator evaluates until its own clock falls, a gate delay after CLKB. | The margin is measured to the comparator's clock. |
+| A runt decision that holds a request near mid-rail could grant P, and then grant N once the request resolved low, after the lower bits had been decided against P (design review L3). The plates and the code agreed at the read, so `late_decision` passed. | The grant came from two request latches through a cross-coupled NAND pair, so a request that changed after it was granted could change the grant. | Each group has one grant cell. Each side's node is pulled low by its own set network and held by its NMOS keeper, both through one NMOS gated by the other side's node, so the side that falls first holds until RST and blocks the other. An undecided group is forced to N by the next group's enable (the termination group by a record of its own enable). The `runt` bench steps the height of a runt on group 6's decision and checks plates, states and code at every later comparator edge (row `runt_agreement`). `cdac_switch` fell from 517 to 225 MOS. |
+| With 0.22/0.5 um PMOS keepers a half-set grant sat near mid-rail for 1.9 ns at ss_cold. | A half-set node resolves no faster than the keepers' current at mid-rail allows. | The keepers are 0.5/0.13 um (PMOS) and 1 um (NMOS). The NMOS keepers' sources sit on RST, so the precharge never fights a held grant during reset. A half-set grant now leaves mid-rail within 0.64 ns at ss_cold (`runt`). |
+| `dac_settle` on the drawn array read 0.277 LSB at ss_cold against 0.25 LSB with the new grant cell's set stacks at 0.8 um. | The set stack and the blocker are in series with the shared enable, and narrow stacks slowed the switches' drive. | The set stacks are 1.2 um, and 2 um in group 6, so `dac_settle` reads 0.229 LSB there. DECRP and DECRN then drive 9.2 um of gate against 4.2 um before, which delays the decision at tt by about 17 ps. |
 
 ### Drawn sampling core
 
@@ -80,13 +83,16 @@ Each failure met while designing is kept here with its cause and fix, block by b
 | pd raised at time 0 missed the asynchronous reset in Icarus. | No posedge is seen at time 0. | The testbench raises pd at 500 ps. |
 | `dc_levels` at tt on the extracted core stopped with 'timestep too small' at 1372.9 ns, in the last comparison of the upper end level, where the residue was 1.3 mV and the comparator's kickback swung it through zero. | Not found. Gear order 2, 50 iterations a timepoint, or both, stopped at the same instant. | The bridges, the d_cosim model and the reset inverter act after 10 ps instead of 1 ps. That run, and runs with a 0.1 ns step limit or with abstol of 1e-11 and vntol of 1e-5 instead, each ran through with the same codes (0.74 LSB, ends 0.33 LSB). |
 | With the bridges at the routed 0.847 ns instead of 0.9 ns, `convert` at tt stopped with 'timestep too small' at 1435.5 ns and `dc_levels` at tt sample 7 at 310.4 ns (CI run of commit 7c2d8a5), each 0.55 to 0.65 ns after CLKB rose for the last comparison of a frame. | Not found. The moved edges shifted the residues, and a near-balanced last comparison stopped the step control as in the row above. | `abstol` of 1e-11 with `vntol` of 1e-5 stopped again at 373.1 ns. A step limit of 0.1 ns (`tran 0.2n ... 0 0.1n`) ran `dc_levels` sample 7 through in 5% more time, with the same codes as bridges of 0.85 ns (0.85 LSB), so the converter benches that run the comparator (`convert`, `dc_levels`, `wake`, `power`) carry it. |
+| With levels in the frames whose VALID is withheld, `dc_levels` read 93 LSB at sf_hot: the first frame converted -0.5625 V as code 127, a zero input. | TRK rises a period after start, and at sf_hot the level shifter's slow tracking edge flips after the first sampling edge, so the first frame held the top plates' starting value. | The first frame carries no level, and the bench reads the codes of frames 2 to 19 (1.194 us). |
 
 ### Error-and-noise model
 
 | Failure | Cause | Fix |
 |---|---|---|
-| The model read 42.6 dB at ss_cold against 44 dB, with a held gain of 1.02 where the charge balance gives 0.87, so the -1 dBFS tone overran the DAC's reach on the top plates (0.544 V against 0.537 V). | The model first read its held samples 2.6 ns after the sampling edge, the instant of the `thd` bench. On the extracted core at ss_cold the gain groups return from the input to VCM between 2.6 and 3.5 ns after the edge, so the model took the top plates before that return. | The model reads the held value 4.5 ns after the edge, just before the first comparison at 5.21 ns, where the comparator sees it. It then reads 46.7 dB at ss_cold. The `thd` bench keeps its 2.6 ns read, as the architecture's bench table sets it; on the CI run of commit 6f7e584 the same held samples give -68.4 dBc at ss_cold and -69.0 dBc at sf_hot when read at 4.5 ns, against -68.5 and -64.2 dBc at 2.6 ns. |
+| The model read 42.6 dB at ss_cold against 44 dB, with a held gain of 1.02 where the charge balance gives 0.87, so the -1 dBFS tone overran the DAC's reach on the top plates (0.544 V against 0.537 V). | The model first read its held samples 2.6 ns after the sampling edge, the instant of the `thd` bench. On the extracted core at ss_cold the gain groups return from the input to VCM between 2.6 and 3.5 ns after the edge, so the model took the top plates before that return. | The model reads the held value 4.5 ns after the edge, just before the first comparison at 5.21 ns, where the comparator sees it. It then reads 46.7 dB at ss_cold. The `thd` bench first kept its 2.6 ns read, so the model's agreement compared samples read at two instants (design review L2). Both now read at 4.75 ns (below). |
 | The model's SNDR is 2.5 dB below that of ideal groups at tt (46.5 against 48.6 dB with the same switch, noise and offset). | The extracted group 2 carries 2.11 units against 2 (0.11 units is 0.22 LSB), and group 6 31.84 units against 32. Group 2 alone costs 1.7 dB, group 6 0.8 dB. A bus's coupling to the top plate adds to its group's weight. | Not mended. The row `sndr` is met at every corner with 2.2 dB or more to spare, and the stretch row of 47 dB is missed at every corner (46.2 to 46.7 dB). Shortening group 2's bus run beside the top-plate strips is the next step. |
+| The model's agreement with the transistors compared unlike figures: `thd` read its 64 samples at 2.6 ns, before the gain groups' return at ss_cold and during it at sf_hot, the model read at 4.5 ns (4.1 and 4.6 dB apart), and `model_check` compared 16 samples at 71 MHz, where harmonics 2 to 9 fold onto every bin but DC and the tone. | Two benches with two read instants, and a check tone with too few points. | `thd` is a command bench that runs the 64-point transistor deck and the model, whose switch is fitted on 16 held samples at 68.25 MHz after four warm-up frames. Every held sample is read 4.75 ns after the sampling edge, where the gain groups' return moves it by at most 0.027 mV at ss_cold and sf_hot and the first comparison has not begun. `model_check` is gone. |
+| The held deck's operating point failed at sf_hot with KLU ('Transient op failed'). | TRK started low, so the top plates floated at the operating point, and KLU found no solution where the sparse solver did. | The held deck starts with TRK high, so the top plates are tied to the input at the operating point. |
 | The switches track for about 5.5 ns at sf_hot and 8 to 10 ns at the other corners, against the architecture's 10 ns. | The level shifter's tracking edge is slow on purpose (its request inverter and tracking pull-down were made weak against the keepers, clock generator above), and at sf_hot its pull-down, a slow lv-driven NMOS at 125 C, flips the latch about 10 ns after TRK rises (level_hold falls over 4 ns, and CKN rises 11.8 ns into the frame). | Not mended in this issue. Every row holds at sf_hot (held-sample THD -64.2 dBc at the 2.6 ns read and -69.0 dBc settled, SNDR of the model 46.2 dB), and the open item `track_window` in `signoff/pending` carries the figure. Moving TRK 53 ps earlier (0.9 to 0.847 ns) moved the sampling instant at sf_hot by about 2 ps (held samples shift by 0.49 mV rms, correlated with the input's slope), a delay that no distortion figure shows. |
 
 ## Recorded runs
@@ -146,13 +152,13 @@ The `.ci/run` on a clean clone of commit 44f3a85, which adds the model, the rout
 | Corner | Netlist | Ct (fF) | Cx (fF) | Cp (fF) | Reach (V) | Worst group weight error (LSB) |
 |---|---|---|---|---|---|---|
 | tt | schematic | 262.1 | 41.0 | 23.2 | 0.638 | 0 |
-| tt | extracted | 280.2 | 44.2 | 35.0 | 0.616 | 0.66 |
+| tt | extracted | 280.2 | 44.2 | 35.0 | 0.616 | 0.33 |
 | ss_cold | schematic | 286.7 | 44.8 | 23.7 | 0.643 | 0 |
-| ss_cold | extracted | 304.7 | 48.0 | 35.3 | 0.621 | 0.60 |
+| ss_cold | extracted | 304.7 | 48.0 | 35.3 | 0.621 | 0.30 |
 | ff_hot | schematic | 237.7 | 37.1 | 22.3 | 0.635 | 0 |
-| ff_hot | extracted | 255.7 | 40.4 | 34.0 | 0.610 | 0.72 |
+| ff_hot | extracted | 255.7 | 40.4 | 34.0 | 0.610 | 0.36 |
 
-The extracted rows are from `signoff sim signoff/cedfold.toml cdac_cap --corner tt,ss_cold,ff_hot` with the neutralizers drawn (before them Cp read 32.9, 33.2 and 32.0 fF and the reach 0.620, 0.626 and 0.616 V). The drawn routes add about 18 fF to each side's Ct (the bus wiring under the units) and 11.8 fF to Cp, 2 fF of it the neutralizers. At tt the extracted groups 6 to 0 weigh 139.4, 69.9, 35.0, 17.7, 9.2, 4.5 and 4.4 fF, so the 32-unit group is 0.17 of a unit light against the whole side. The reach that `cdac_cap` computes runs about 20 mV above what the converter shows: `dc_levels` reads a gain error of -3.1% at tt on the schematic (reach 0.619 V) and -0.2% on the extracted core (0.601 V) before the input steps were moved, and -1.0% at ss_cold and +0.8% at ff_hot after. The side's 280 fF at tt stays under the 300 fF of the row `cdac_size`.
+The extracted rows are from `signoff sim signoff/cedfold.toml cdac_cap --corner tt,ss_cold,ff_hot` with the neutralizers drawn (before them Cp read 32.9, 33.2 and 32.0 fF and the reach 0.620, 0.626 and 0.616 V). The drawn routes add about 18 fF to each side's Ct (the bus wiring under the units) and 11.8 fF to Cp, 2 fF of it the neutralizers. At tt the extracted groups 6 to 0 weigh 139.4, 69.9, 35.0, 17.7, 9.2, 4.5 and 4.4 fF, or 31.84, 15.97, 7.99, 4.05, 2.11, 1.03 and 1.01 units of the whole side, so the 32-unit group is 0.16 of a unit light and group 2 0.11 of a unit heavy (15.97 to 31.85 and 2.10 to 2.12 units over the three corners). A unit of a binary group steps the top plates by 2 LSB and the termination unit by 1 LSB. `cdac_cap` first counted 4 LSB a unit, which doubled the weight errors of this table; the count is corrected and the table with it. The reach that `cdac_cap` computes runs about 20 mV above what the converter shows: `dc_levels` reads a gain error of -3.1% at tt on the schematic (reach 0.619 V) and -0.2% on the extracted core (0.601 V) before the input steps were moved, and -1.0% at ss_cold and +0.8% at ff_hot after. The side's 280 fF at tt stays under the 300 fF of the row `cdac_size`.
 
 ### Simulation rate of the whole converter with the extracted core
 
@@ -161,10 +167,15 @@ The same 0.2 us of `dc_levels` at tt (a scratch copy of the bench cut to 0.2 us,
 | Netlist | Timepoints | Analysis time |
 |---|---|---|
 | first cut, schematic (commit a3373fd) | 6,287 | 33.5 s |
-| this issue, schematic | 7,343 | 96.6 s |
-| this issue, extracted core | 7,200 | 85.8 s |
+| group arbiters, schematic | 7,343 | 96.6 s |
+| group arbiters, extracted core | 7,200 | 85.8 s |
+| one grant cell a group (225 MOS in `cdac_switch`), extracted core | 5,679 | 43.8 s |
 
-The arbiters of the seven groups more than double the transistor count of `cdac_switch` (228 to 517), which costs most of the rate. The extracted core itself costs nothing measurable. The converter benches' `minutes` are set from 7.2 CPU minutes per simulated us.
+The arbiters of the seven groups more than doubled the transistor count of `cdac_switch` (228 to 517), which cost most of the rate. The grant cell of each group (group decisions, above) brings `cdac_switch` to 225 MOS and the converter from 669 to 377 MOS, and the same slice from 105.2 s to 43.8 s (6,206 to 5,679 timepoints) when both are rerun from the deck that signoff wrote. The extracted core itself costs nothing measurable.
+
+### Simulation budget
+
+SIMULATION_BUDGET_HERE
 
 ### Skew and held-sample THD, extracted against schematic
 
@@ -231,7 +242,8 @@ Each candidate was drawn in a copy of the layout scripts and run through `skew` 
 
 | Candidate | Skew | Caught |
 |---|---|---|
-| CKP taken the long way round the array on a Metal1 loop 10 um wide and 280 um long, about 100 fF by the kit's area and fringe coefficients | -10.3 ps at tt against -9.5 ps without it | no. The extraction of the core carried none of the loop's capacitance to the substrate. A lone Metal1 wire of 100 by 10 um extracts 43.8 fF to the substrate in the same Magic commands, so the loss is the core's, and an added 150 fF on CKP moves the skew by 30 ps |
+| CKP taken the long way round the array on a Metal1 loop 10 um wide and 280 um long, about 100 fF by the kit's area and fringe coefficients (a first drawing) | -10.3 ps at tt against -9.5 ps without it | no. The loop was most likely never joined to CKP: signoff flattens the GDS before it extracts, and a loop joined to the CKP strap with vias raises CKP's capacitance to VSS from 4.62 to 123.42 fF in its extraction (design review L9) |
+| CKP taken the long way: a Metal3 branch leaves the gap between sampsw and clkgen to the right, drops through Via2 and Via1 and runs round the array on a 10 um wide Metal1 strap, about 300 um (`sampling_core_long_ckp_route`) | 21.5 to 37.0 ps, every corner over 20 ps | yes, at every corner |
 | Both PMOS switch gates dropped onto the CKN trunk in sampsw | 15.4 ps at tt, 20.9 ps at ff_hot only | barely. The cross-coupled pairs align the edges against a doubled load |
-| The CKP driver drawn with 4 fingers (24 um) instead of 12, the circuit fault of the first cut (`clkgen_weak_ckp_driver`) | at most 7.5 ps | no. It stays in the configuration as a listed miss |
+| The CKP driver drawn with 4 fingers (24 um) instead of 12, the circuit fault of the first cut (`clkgen_weak_ckp_driver`) | at most 7.5 ps, and a CKP rise of 71.7 to 91.3 ps against 47.5 to 68.1 ps without it | no. Neither `skew` nor the edge-time rows (at most 100 ps) catch it. It stays in the configuration as a listed miss |
 | The first CKP pull-down XP1_N drawn with two fingers instead of one (`clkgen_double_ckp_pulldown`) | 42 to 64 ps | yes, at every corner |
