@@ -48,9 +48,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save valid code7 code6 code5 code4 code3 code2 code1 code0 clks vinps vinns pd
-* Limit the step to 0.1 ns, because near-balanced last comparisons stopped ngspice
-* with 'timestep too small' (design notes, sequencer)
-tran 0.2n 1.194u 0 0.1n
+* Limit the step to 0.2 ns. With the arbiters of the first DAC switch, near-balanced
+* last comparisons stopped ngspice with 'timestep too small' unless the step was
+* held to 0.1 ns (design notes, sequencer); with the grant cells, seeds 1 to 7 give
+* the same codes at 0.2 ns as at 0.1 ns, in 10% fewer timepoints.
+tran 0.2n 1.194u 0 0.2n
 wrdata codes.txt valid code7 code6 code5 code4 code3 code2 code1 code0 clks vinps vinns pd
 * CPU time of the analyses, for the simulation budget
 rusage time

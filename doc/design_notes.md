@@ -175,7 +175,33 @@ The arbiters of the seven groups more than doubled the transistor count of `cdac
 
 ### Simulation budget
 
-SIMULATION_BUDGET_HERE
+The sign-off of the landed converter took about 588 CPU minutes and its `.ci/run` 7006 s of the 7200 s that CI allows. The converter decks then ran at 8.4 to 8.7 CPU minutes per simulated us and the held-sample decks at 2.6, and the 20 seeds of `dc_levels` were half of the whole. This change cuts the cost in four places:
+
+- `cdac_switch` holds 225 MOS instead of 517, so the converter holds 377 instead of 669 (group decisions, above).
+- `dc_levels` reads every frame's code on the bus, so the four frames whose VALID the sequencer withholds after start carry levels. It converts in frames 2 to 19 (1.194 us against 1.39 us). The two levels 2.5 LSB inside the ends of full scale stay in it, because `dc_ends` judges them against the sixteen-level fit of the same run, and a bench of their own would convert the sixteen levels again at five corners, which costs more than the two frames in each of the 20 seeds.
+- `thd` runs the 64-point transistor deck and the model's 16-point fit in one command bench, and `model_check` is gone.
+- `late_decision` starts its frame at once and stops 1.2 ns after the code is published (58.9 ns a case instead of 66 ns).
+
+`wake` grew from 0.86 to 1.32 us, because it now releases PD three times, and `dac_settle` from one group on the schematic array to seven groups on the drawn core (about 1.2 CPU minutes a corner).
+
+#### Solver settings
+
+The review proposed KLU with a truncation tolerance of 14 (`trtol` in the held-sample decks, `xtrtol` in the converter decks). These runs compared them with the settings in use (Sparse 1.3, `xtrtol=7` in the converter decks and ngspice's default `trtol` of 7 in the held-sample decks). Runs that are compared were started together, because the CPU time of one run changes by up to 40% with the load of the machine.
+
+| Deck, corner | Settings | CPU time | Against the settings in use |
+|---|---|---|---|
+| 0.2 us of `dc_levels`, arbiters of 517 MOS, tt | in use / KLU, `xtrtol=14` | 97.1 / 95.5 s (6,168 / 6,206 timepoints) | codes identical |
+| 0.2 us of `dc_levels`, grant cells, tt | in use / KLU, `xtrtol=14` | 65.5 / 62.4 s (5,693 / 5,707 timepoints) | codes identical |
+| `dc_levels` of 1.13 us, five corners | in use / KLU, `xtrtol=14` | 347 to 359 / 232 to 268 s, not started together | codes identical at four corners, one end level 1 LSB apart at ss_cold, worst level error identical |
+| `dc_levels` of 1.19 us, tt and seeds 1 to 3 | in use / KLU | 369 to 391 / 349 to 373 s | codes identical but one in seed 3 (1 LSB), worst level error 0.606 / 0.616 LSB |
+| `dc_levels` of 1.13 us, tt | Sparse with `xtrtol=14` / KLU with `xtrtol=7` | 282 / 252 s | |
+| held-sample fit, 20 frames, tt | in use / `trtol=14` / KLU, `trtol=14` | 166 / 142 / 135 s | `trtol=14` moves held values by up to 0.64 mV (0.137 LSB) with the input's phase, a shift of about 3 ps in the sampling instant; KLU moves none by more than 0.1 uV |
+
+KLU also found no operating point at sf_hot in three decks that start with the top plates floating: the held-sample deck with TRK low at the start, and `wake` and `pd_current`, which start in power-down. The sparse solver found all three. A truncation tolerance of 14 fails the review's bar of 0.02 LSB on held values, and KLU saved at most a few percent on whole converter runs started together, against the operating points that it loses. The sign-off keeps the settings in use. The held-sample deck now starts with TRK high, so that its top plates are tied to the input at the operating point whichever solver runs it.
+
+#### CPU time of the final run
+
+CPU_TABLE_HERE
 
 ### Skew and held-sample THD, extracted against schematic
 
