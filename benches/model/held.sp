@@ -27,12 +27,8 @@ VINNS vinns 0 sin(0.6 -0.2675 {fin} 0 0 17)
 RINP vinps vinp 50
 RINN vinns vinn 50
 
-* sample clock as in the converter, bit clock held high
-* The comparator is idle with CMPEN low, as it is in the converter from the
-* sampling edge until after the held value is read, so CLKB reaches only its
-* clock gate. Held still, it takes a third off the run's CPU time and moves the
-* held values by under 0.02 LSB (design notes, simulation budget).
-VCLKB clkbs 0 {vdd}
+* clocks as in the converter, the comparator left idle
+VCLKB clkbs 0 pulse({vdd} 0 {tbit} 100p 100p {tbit/2-100p} {tbit})
 RCLKB clkbs clkb 50
 VCLKS clkss 0 pulse({vdd} 0 {3*tbit} 100p 100p {6*tbit-100p} {tframe})
 RCLKS clkss clks 50
