@@ -289,9 +289,12 @@ runs named in the design notes.
        ``late_decision`` cases, and one held-sample run for ``thd`` and the
        model's agreement in place of ``thd`` and ``model_check``. The solver
        settings proposed with the finding (KLU, and a truncation tolerance of
-       14) were measured and not taken: they saved 4 to 15%, moved held
+       14) were measured and not taken: started together with the settings
+       in use they saved under 6% on ``dc_levels``, ``trtol=14`` moved held
        samples by up to 0.14 LSB, and KLU found no operating point where the
-       top plates float.
+       top plates float. ``dc_levels`` steps up to 0.2 ns and ``dac_settle``
+       up to 0.1 ns. Not met yet: the sign-off takes about 430 CPU minutes
+       and 67 minutes on 8 cores.
      - The per-bench CPU table and wall time of the final ``.ci/run``, and
        the comparison of the solver settings, in the design notes.
    * - L2

@@ -30,43 +30,47 @@ One LSB is 4.6875 mV differential. After PD is released, VALID is withheld for f
 
 ## Results
 
-Every figure below, unless its row says otherwise, comes from the sign-off run (`signoff run signoff/cedfold.toml`) inside one `.ci/run` on a clean clone of commit 44f3a85, which ended SIGNOFF OPEN: everything that failed is in `signoff/pending`, and `.ci/run` passed. The run before it, on commit 7c2d8a5, ended SIGNOFF FAIL because `convert` at tt and one seed of `dc_levels` stopped with 'timestep too small' (design notes, sequencer), which 44f3a85 mends. The sampling core is simulated from its extracted netlist (capacitance only) in every bench that holds it, and the DAC switches, comparator and buffer from their schematics. The corners are tt (tt, 1.20 V, 3.3 V, 27 C), ss_cold (ss, 1.08 V, 3.0 V, -40 C, passives wcs), ff_hot (ff, 1.32 V, 3.6 V, 125 C, passives bcs), sf_hot (sf, 1.08 V, 3.0 V, 125 C) and fs_cold (fs, 1.08 V, 3.0 V, -40 C). The same run signed off the drawn core alone (`signoff/sampling_core.toml`: DRC, LVS and skew at tt, ss_cold and ff_hot) with SIGNOFF PASS. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row at every corner.
+Every figure below, unless its row says otherwise, comes from the sign-off run (`signoff run signoff/cedfold.toml`) inside one `.ci/run` on a clean clone of commit e476b85, which ended SIGNOFF OPEN: everything that failed is in `signoff/pending`, and `.ci/run` passed, in 71 minutes on 8 cores (design notes, simulation budget). The commit that follows it lets `dc_levels` step up to 0.2 ns and `dac_settle` up to 0.1 ns; its figures for those two rows come from a `.ci/run` on a clean clone of commit dde8ae4, which also held CLKB still in the held-sample deck and ended SIGNOFF FAIL on `model_agreement` (4.05 dB at sf_hot), so that change was taken back. The sampling core is simulated from its extracted netlist (capacitance only) in every bench that holds it, and the DAC switches, comparator and buffer from their schematics. The corners are tt (tt, 1.20 V, 3.3 V, 27 C), ss_cold (ss, 1.08 V, 3.0 V, -40 C, passives wcs), ff_hot (ff, 1.32 V, 3.6 V, 125 C, passives bcs), sf_hot (sf, 1.08 V, 3.0 V, 125 C) and fs_cold (fs, 1.08 V, 3.0 V, -40 C). The same run signed off the drawn core alone (`signoff/sampling_core.toml`: DRC, LVS and skew at tt, ss_cold and ff_hot) with SIGNOFF PASS. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row at every corner.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
-| SNDR at 70.97 MHz, -1 dBFS, 4096 points | at least 44 dB | 46.2 dB | sf_hot | model | met; 46.5 dB at tt, the stretch row of 47 dB missed |
-| SNDR over 20 mismatch seeds | at least 44 dB | 46.2 dB | tt | model | met |
-| Model against transistor held-sample THD | within 3 dB | 2.69 dB | sf_hot | model | met |
-| SNDR, whole converter, 70.75 MHz at -1 dBFS, 64 codes | at least 44 dB | 49.0 dB | tt | extracted core | met |
-| Held-sample THD, 70.75 MHz at -1 dBFS | at most -56 dBc | -64.9 dBc | sf_hot | extracted core | met; -65.9 to -76.1 dBc at the other corners |
+| SNDR at 70.97 MHz, -1 dBFS, 4096 points | at least 44 dB | 46.12 dB | ff_hot | model | met; 46.58 dB at tt, the stretch row of 47 dB missed |
+| SNDR over 20 mismatch seeds | at least 44 dB | 46.19 dB | tt | model | met |
+| Model against transistor held-sample THD, same 64 samples | within 3 dB | 2.69 dB | ss_cold | model | met, thinly (design notes, error-and-noise model) |
+| SNDR, whole converter, 70.75 MHz at -1 dBFS, 64 codes | at least 44 dB | 47.75 dB | tt | extracted core | met |
+| Held-sample THD, 70.75 MHz at -1 dBFS, read 4.75 ns after the edge | at most -56 dBc | -65.7 dBc | ss_cold | extracted core | met; -67.8 to -75.9 dBc at the other corners |
 | NMOS-to-PMOS turn-off skew | at most 20 ps | 5.9 ps | ff_hot | extracted core | met |
 | Skew over 20 mismatch seeds | at most 20 ps | 2.1 ps | tt | extracted core | met |
-| Sixteen DC levels after gain and offset removal | at most 1.5 LSB | 0.80 LSB | ss_cold | extracted core | met |
-| DC levels over 20 mismatch seeds | at most 1.5 LSB | 0.85 LSB | tt | extracted core | met |
-| Levels 2.5 LSB inside each end of full scale | at most 1.5 LSB | 1.02 LSB | ff_hot | extracted core | met; up to 1.41 LSB over the 20 seeds, which the row does not judge |
-| Wake-up to the first valid code within 2 LSB | at most 1 us | 0.34 us | every corner | extracted core | met |
+| CKN fall and CKP rise at the switch gates | at most 100 ps | 91.7 ps, 68.1 ps | sf_hot | extracted core | met |
+| Sixteen DC levels after gain and offset removal | at most 1.5 LSB | 0.80 LSB | ss_cold | extracted core | met, the same in both runs |
+| DC levels over 20 mismatch seeds | at most 1.5 LSB | 0.73 LSB | tt | extracted core | met |
+| Levels 2.5 LSB inside each end of full scale | at most 1.5 LSB | 1.02 LSB | ff_hot | extracted core | met; up to 1.50 LSB over the 20 seeds, which the row does not judge |
+| Wake-up to the first valid code within 2 LSB, three releases | at most 1 us | 0.354 us | every corner | extracted core | met |
 | Error of the first valid code after wake-up | at most 2 LSB | 0 LSB | every corner | extracted core | met |
-| Power-down current, VDD and VDDH | at most 5 uA | 2.34 uA | ff_hot | extracted core | met |
+| Power-down current, VDD and VDDH | at most 5 uA | 0.86 uA | ff_hot | extracted core | met |
 | VREF pin current in power-down | at most 2 uA | 1.38 uA | ff_hot | extracted core | met |
-| Total power at tt, 16 MS/s | at most 1.0 mW | 0.808 mW | tt | extracted core and routed sequencer | met; 0.332 mW analog (0.268 mW on VDDH), 0.477 mW logic |
+| Total power at tt, 16 MS/s | at most 1.0 mW | 0.802 mW | tt | extracted core and routed sequencer | met; 0.325 mW analog (0.268 mW on VDDH), 0.477 mW logic |
 | Setup and hold slack of the routed sequencer | at least 0 ns | 0.552 ns, 0.124 ns | slow, fast | routed design | met |
 | Routing violations of the routed sequencer | 0 | 0 | | routed design | met |
 | Common-mode buffer phase margin | at least 60 deg | 79.6 deg | fs_cold | schematic | met |
 | Buffer input pair and tail saturation margin | at least 0 mV | 136 mV | ff_hot | schematic | met |
 | CDAC capacitance of one side | at most 300 fF | 280 fF | tt | extracted core | met |
-| Residue of the 32-unit step at the next clock edge | at most 0.25 LSB | 0.006 LSB | ff_hot | schematic | met |
+| Worst group's residue at the next comparator edge, drawn array | at most 0.25 LSB | 0.226 LSB | ss_cold | extracted core | met (run of dde8ae4; 0.229 LSB with a 10 ps step) |
+| Group plates, states and code after a runt of stepped height | 0 | 0 | every corner | extracted core | met |
 | Group states against the code, one comparison cut short in ten steps | 0 | 0 | every corner | extracted core | met |
-| Steps of that search with no decision, closest decision to the evaluation's end | at least 1, at most 50 ps | 2, 15.6 ps | ff_hot, fs_cold | extracted core | met |
-| Forced move of an undecided group before the next comparison | at least 0.5 ns | 0.88 ns | ss_cold | extracted core | met |
+| Steps of that search with no decision, closest decision to the evaluation's end | at least 1, at most 50 ps | 2, 33.9 ps | sf_hot, fs_cold | extracted core | met |
+| Forced move of an undecided group before the next comparison | at least 0.5 ns | 1.06 ns | ss_cold | extracted core | met |
 | VREF current while every group holds | at most 10 uA | 6.2 uA | ff_hot | extracted core | met |
 | Sequencer testbench failures, unknown outputs after reset | 0 | 0, 0 | one run | logic simulation | met |
-| Largest hv device voltage above VDDH | at most 50 mV | 94.5 mV | ss_cold | extracted core | missed (pending, three attempts recorded) |
+| Largest hv device voltage above VDDH | at most 50 mV | 94.5 mV | ss_cold | extracted core | missed (pending, three attempts recorded); the largest voltage across an hv device is 3.685 V at ff_hot |
 
-The planted faults of the model (a column of the array given to the wrong group), of the layout (a doubled CKP pull-down) and of the logic (a short wake-up count) are caught. The weak CKP driver of the first cut, redrawn in the layout, is not caught and stays a listed miss in `signoff/pending`. The hv devices see up to VDDH plus 94.5 mV (ss_cold), and VDDH itself reaches 3.6 V at ff_hot, above the kit's 3.3 V rating.
+The planted faults of the model (a column of the array given to the wrong group), of the layout (a doubled CKP pull-down, and CKP routed the long way round the array) and of the logic (a short wake-up count) are caught. The weak CKP driver of the first cut, redrawn in the layout, is not caught by the skew or edge-time rows and stays a listed miss in `signoff/pending`. VDDH itself reaches 3.6 V at ff_hot, above the kit's 3.3 V rating.
+
+The sign-off takes about 430 CPU minutes and 67 minutes on 8 cores, against the 400 CPU minutes and 60 minutes that it must fit (design notes, simulation budget).
 
 ![Spectrum of 64 codes at tt](doc/convert_spectrum_tt.png)
 
-The spectrum above is drawn from the codes of `convert` at tt in that run (49.0 dB).
+The spectrum above is drawn from the codes of `convert` at tt in the run of commit e476b85 (47.7 dB).
 
 ## Sampling core
 
@@ -82,12 +86,12 @@ You need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice 45 wi
 
 | Target | What it does | Wall time on 8 cores |
 |---|---|---|
-| `make test` | the measurement code's pytest tests and the sequencer's testbench and reset test | TEST_TIME |
-| `make rules` | the latch-up and wide-metal rules measured on the drawn core | RULES_TIME |
+| `make test` | the measurement code's pytest tests and the sequencer's testbench and reset test | under a minute |
+| `make rules` | the latch-up and wide-metal rules measured on the drawn core | under a minute |
 | `make layout-plot` | draws `doc/sampling_core.png` from the drawn core | under a minute |
-| `make spectrum` | runs `convert` at tt and draws its spectrum to `build/spectrum/convert_spectrum_tt.png`, printing its progress once a minute | SPECTRUM_TIME |
-| `make signoff` | the sign-off of the drawn core, then of the converter | SIGNOFF_TIME |
-| `make check` | `test`, `rules` and `signoff`, then prints the open items | CHECK_TIME |
+| `make spectrum` | runs `convert` at tt and draws its spectrum to `build/spectrum/convert_spectrum_tt.png`, printing its progress once a minute | about 20 minutes |
+| `make signoff` | the sign-off of the drawn core, then of the converter | about 70 minutes |
+| `make check` | `test`, `rules` and `signoff`, then prints the open items | 71 minutes (commit e476b85) |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI | not timed with this design |
 
 `.ci/run` installs the system packages it needs and runs `make check`.

@@ -82,7 +82,7 @@ Each failure met while designing is kept here with its cause and fix, block by b
 | Code-to-valid timing misfired in a smoke run with a 50 ps step. | Bridges see a crossing only at an analog timepoint. | Timing checks on bridge outputs allow one step. |
 | pd raised at time 0 missed the asynchronous reset in Icarus. | No posedge is seen at time 0. | The testbench raises pd at 500 ps. |
 | `dc_levels` at tt on the extracted core stopped with 'timestep too small' at 1372.9 ns, in the last comparison of the upper end level, where the residue was 1.3 mV and the comparator's kickback swung it through zero. | Not found. Gear order 2, 50 iterations a timepoint, or both, stopped at the same instant. | The bridges, the d_cosim model and the reset inverter act after 10 ps instead of 1 ps. That run, and runs with a 0.1 ns step limit or with abstol of 1e-11 and vntol of 1e-5 instead, each ran through with the same codes (0.74 LSB, ends 0.33 LSB). |
-| With the bridges at the routed 0.847 ns instead of 0.9 ns, `convert` at tt stopped with 'timestep too small' at 1435.5 ns and `dc_levels` at tt sample 7 at 310.4 ns (CI run of commit 7c2d8a5), each 0.55 to 0.65 ns after CLKB rose for the last comparison of a frame. | Not found. The moved edges shifted the residues, and a near-balanced last comparison stopped the step control as in the row above. | `abstol` of 1e-11 with `vntol` of 1e-5 stopped again at 373.1 ns. A step limit of 0.1 ns (`tran 0.2n ... 0 0.1n`) ran `dc_levels` sample 7 through in 5% more time, with the same codes as bridges of 0.85 ns (0.85 LSB), so the converter benches that run the comparator (`convert`, `dc_levels`, `wake`, `power`) carry it. |
+| With the bridges at the routed 0.847 ns instead of 0.9 ns, `convert` at tt stopped with 'timestep too small' at 1435.5 ns and `dc_levels` at tt sample 7 at 310.4 ns (CI run of commit 7c2d8a5), each 0.55 to 0.65 ns after CLKB rose for the last comparison of a frame. | Not found. The moved edges shifted the residues, and a near-balanced last comparison stopped the step control as in the row above. | `abstol` of 1e-11 with `vntol` of 1e-5 stopped again at 373.1 ns. A step limit of 0.1 ns (`tran 0.2n ... 0 0.1n`) ran `dc_levels` sample 7 through in 5% more time, with the same codes as bridges of 0.85 ns (0.85 LSB), so the converter benches that run the comparator (`convert`, `dc_levels`, `wake`, `power`) carried it. With the grant cells of 225 MOS, `dc_levels` runs at 0.2 ns again, with the same codes in 24 of 25 runs (simulation budget, below). |
 | With levels in the frames whose VALID is withheld, `dc_levels` read 93 LSB at sf_hot: the first frame converted -0.5625 V as code 127, a zero input. | TRK rises a period after start, and at sf_hot the level shifter's slow tracking edge flips after the first sampling edge, so the first frame held the top plates' starting value. | The first frame carries no level, and the bench reads the codes of frames 2 to 19 (1.194 us). |
 
 ### Error-and-noise model
@@ -92,8 +92,9 @@ Each failure met while designing is kept here with its cause and fix, block by b
 | The model read 42.6 dB at ss_cold against 44 dB, with a held gain of 1.02 where the charge balance gives 0.87, so the -1 dBFS tone overran the DAC's reach on the top plates (0.544 V against 0.537 V). | The model first read its held samples 2.6 ns after the sampling edge, the instant of the `thd` bench. On the extracted core at ss_cold the gain groups return from the input to VCM between 2.6 and 3.5 ns after the edge, so the model took the top plates before that return. | The model reads the held value 4.5 ns after the edge, just before the first comparison at 5.21 ns, where the comparator sees it. It then reads 46.7 dB at ss_cold. The `thd` bench first kept its 2.6 ns read, so the model's agreement compared samples read at two instants (design review L2). Both now read at 4.75 ns (below). |
 | The model's SNDR is 2.5 dB below that of ideal groups at tt (46.5 against 48.6 dB with the same switch, noise and offset). | The extracted group 2 carries 2.11 units against 2 (0.11 units is 0.22 LSB), and group 6 31.84 units against 32. Group 2 alone costs 1.7 dB, group 6 0.8 dB. A bus's coupling to the top plate adds to its group's weight. | Not mended. The row `sndr` is met at every corner with 2.2 dB or more to spare, and the stretch row of 47 dB is missed at every corner (46.2 to 46.7 dB). Shortening group 2's bus run beside the top-plate strips is the next step. |
 | The model's agreement with the transistors compared unlike figures: `thd` read its 64 samples at 2.6 ns, before the gain groups' return at ss_cold and during it at sf_hot, the model read at 4.5 ns (4.1 and 4.6 dB apart), and `model_check` compared 16 samples at 71 MHz, where harmonics 2 to 9 fold onto every bin but DC and the tone. | Two benches with two read instants, and a check tone with too few points. | `thd` is a command bench that runs the 64-point transistor deck and the model, whose switch is fitted on 16 held samples at 68.25 MHz after four warm-up frames. Every held sample is read 4.75 ns after the sampling edge, where the gain groups' return moves it by at most 0.027 mV at ss_cold and sf_hot and the first comparison has not begun. `model_check` is gone. |
+| With CLKB held still in the held-sample deck, which took 22% off `thd` and 30% off `model`, `model_agreement` read 4.05 dB at sf_hot against 3 dB (`.ci/run` of commit dde8ae4), and 0.70 dB at ss_cold against 2.69 dB with CLKB toggling. | The comparator is idle in the held deck, so CLKB reaches only its clock gate, yet the held values moved by up to 0.2 mV at tt, in a pattern that does not follow the input, and the transistors' and the model's THD moved apart by up to 2.6 dB. Not separated by a run. | CLKB toggles again, as in the converter (error-and-noise model, below). |
 | The held deck's operating point failed at sf_hot with KLU ('Transient op failed'). | TRK started low, so the top plates floated at the operating point, and KLU found no solution where the sparse solver did. | The held deck starts with TRK high, so the top plates are tied to the input at the operating point. |
-| The switches track for about 5.5 ns at sf_hot and 8 to 10 ns at the other corners, against the architecture's 10 ns. | The level shifter's tracking edge is slow on purpose (its request inverter and tracking pull-down were made weak against the keepers, clock generator above), and at sf_hot its pull-down, a slow lv-driven NMOS at 125 C, flips the latch about 10 ns after TRK rises (level_hold falls over 4 ns, and CKN rises 11.8 ns into the frame). | Not mended in this issue. Every row holds at sf_hot (held-sample THD -64.2 dBc at the 2.6 ns read and -69.0 dBc settled, SNDR of the model 46.2 dB), and the open item `track_window` in `signoff/pending` carries the figure. Moving TRK 53 ps earlier (0.9 to 0.847 ns) moved the sampling instant at sf_hot by about 2 ps (held samples shift by 0.49 mV rms, correlated with the input's slope), a delay that no distortion figure shows. |
+| The switches track for about 5.5 ns at sf_hot and 8 to 10 ns at the other corners, against the architecture's 10 ns. | The level shifter's tracking edge is slow on purpose (its request inverter and tracking pull-down were made weak against the keepers, clock generator above), and at sf_hot its pull-down, a slow lv-driven NMOS at 125 C, flips the latch about 10 ns after TRK rises (level_hold falls over 4 ns, and CKN rises 11.8 ns into the frame). | Not mended yet. Every row holds at sf_hot (held-sample THD -64.2 dBc at the former 2.6 ns read and -69.0 dBc settled, SNDR of the model 46.2 dB), and the open item `track_window` in `signoff/pending` carries the figure. Moving TRK 53 ps earlier (0.9 to 0.847 ns) moved the sampling instant at sf_hot by about 2 ps (held samples shift by 0.49 mV rms, correlated with the input's slope), a delay that no distortion figure shows. |
 
 ## Recorded runs
 
@@ -115,15 +116,33 @@ Ron meets 300 ohm at ss_cold. At sf_hot it reaches 397 ohm at 0.9 V, which the h
 
 ### DAC settling (R3)
 
-`dac_settle`: the residue of the 32-unit step 3.4 ns after the decision is 0.0043 LSB at ss_cold and 0.0049 LSB at sf_hot, and the bottom plate crosses half its step 0.33 ns (ss_cold) and 0.27 ns (sf_hot) after the decision.
+`dac_settle` first ran the schematic array alone, with an ideal 0.3 V VCM through 100 ohm: the residue of the 32-unit step 3.4 ns after the decision was 0.0043 LSB at ss_cold and 0.0049 LSB at sf_hot. The drawn buses add about 18 fF a side and couple up to 60 fF into groups held by their VCM switches, so the bench now runs the drawn core with `cdac_switch`, `cmbuf` (VREF through 10 ohm with 100 nF), the wire loads and an idle comparator, and steps each group in turn, one comparison every four periods, with the decision 1.5 ns after the clock edge. Each group's residue is read at the next CLKB rising edge against its value just before the next group moves. The worst group sets the row.
+
+| Corner | Group 6 | 5 | 4 | 3 | 2 | 1 | 0 | Slowest plate at half its step (ns) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.001 | 0.000 | 0.001 | 0.001 | 0.029 | 0.007 | 0.009 | 0.60 |
+| ss_cold | 0.008 | 0.029 | 0.104 | 0.226 | 0.205 | 0.022 | 0.043 | 0.94 |
+| ff_hot | 0.003 | 0.001 | 0.002 | 0.000 | 0.009 | 0.002 | 0.011 | 0.51 |
+| sf_hot | 0.001 | 0.001 | 0.012 | 0.052 | 0.147 | 0.020 | 0.011 | 0.88 |
+| fs_cold | 0.004 | 0.000 | 0.003 | 0.019 | 0.072 | 0.020 | 0.010 | 0.73 |
+
+The residues (LSB) are from the `.ci/run` of commit dde8ae4 (simulation budget, below), with the step allowed to grow to 0.1 ns; the `.ci/run` of commit e476b85, with a 10 ps step, read 0.229 LSB at ss_cold, 0.148 LSB at sf_hot and the rest within 0.003 LSB of these.
+
+Group 3 (VREF switches of 1 um) and group 2 (a gain group, whose bus couples most) set the figure at ss_cold, with 0.024 LSB of margin. The 32-unit group, whose step the first bench read, leaves under 0.01 LSB at every corner.
 
 ### Comparator
 
 `comparator` decides 2.3 mV at 0.50 V common mode in 1.09 ns at ss_cold (0.49 ns at tt, 0.72 ns at ss and 125 C). At 0.45 V common mode it takes 1.69 ns at ss_cold. The top plates sit at 0.51 V at ss_cold after the hold (`thd` prints a common-mode step of -94 mV there and -119 mV at tt). Over 20 seeds at tt the offset has a sigma of 3.1 mV, untrimmed. The noise estimate from `.noise`, integrated up to 1/(2 tint), is 318 uV at tt, 225 uV at ss_cold, 447 uV at ff_hot and 420 uV at sf_hot. Its gate capacitance is 8.5 fF a side in reset.
 
+### Wake-up
+
+`wake` first converted +0.2 V differential with one release of PD and read 0.341 us at every corner, which is the frame counter: an error of VCM cancels between the sides for a small input, so the bench could not fail. It now converts +0.55 V and releases PD three times, 1.75, 5.75 and 9.75 CLKB periods after a sampling edge, each time until the second valid code, with PD asserted again for 6.75 to 10.75 periods between releases, which takes VCM back to VSS. The input swaps to -0.55 V a period before each assertion and back three periods after it, so the top plates hold a stale sample through power-down. The release at 9.75 periods is the last that still converts at the next sampling edge, without tracking before it. The settled code is the median of the codes after each release's first.
+
+In the final run every release gives its settled code (245 to 248 by corner) as its first valid code, 0.354 us after the release at most, at every corner. In a scratch run at tt, a copy of the sequencer that withholds VALID for no frame gave a first code of 9 after the third release (237 LSB of error), the stale sample. On an earlier cut of the deck with a constant input, a VCM held at VSS through the first valid conversion's sample moved no code (247 at tt), so the bench shows a wrong wake count but not a wrong VCM.
+
 ### Leakage in power-down (R9)
 
-`pd_current` at ff_hot with both clocks running reads 1.06 uA (1.057 uA on VDD, 0.005 uA on VDDH) and 1.38 uA from VREF. Of the VDD current, the comparator takes 202 nA and the buffer 83 nA in their own benches at ff_hot. The rest (about 0.78 uA) is the clock generator's lv gates and the DAC switch latches together, not separated by a run.
+`pd_current` at ff_hot with both clocks running read 1.06 uA (1.057 uA on VDD, 0.005 uA on VDDH) and 1.38 uA from VREF with the group arbiters of 517 MOS. Of the VDD current, the comparator takes 202 nA and the buffer 83 nA in their own benches at ff_hot. With the grant cells of 225 MOS it reads 0.858 uA (0.853 uA on VDD, 0.005 uA on VDDH) and still 1.38 uA from VREF in the final run (simulation budget, below), so the DAC switch's logic took about 0.2 uA of the earlier figure. The rest of the VDD current is the clock generator's lv gates and the DAC switches, not separated by a run.
 
 ### Simulation rate of the whole converter (R4)
 
@@ -139,11 +158,11 @@ A 0.2 us run of `dc_levels` at tt, alone on one core, with reltol=1e-4 and Gear 
 
 The benches keep Gear and reltol=1e-4, which the kit's MOS models need to avoid 'timestep too small', and set `xtrtol=7`. These runs used a stand-in buffer in a scratch copy, not the `cmbuf` that the design holds. With the design's blocks, `convert` at tt (4.33 us) took 994 s and `dc_levels` at ss_cold (1.39 us) 297 s, 3.8 and 3.6 CPU minutes per simulated us, with four to five runs sharing the machine.
 
-The `.ci/run` on a clean clone of commit 44f3a85, which adds the model, the routed sequencer and the power row's logic part, ended SIGNOFF OPEN and passed; its `make check` took 7098 s (118 min) of wall time on 8 cores, against the 30-minute aim. Its sign-off spec check took 6379 s and its planted faults 680 s (the model's fault read 14.5 to 15.0 dB at the five corners). `convert` at tt, about 41 minutes of one core with the 0.1 ns step limit, started last and set the end, behind the 20 seeds of `dc_levels` (about 13 CPU minutes each) and of `model` (about 3 CPU minutes each). The `.ci/run` before it, on commit 7c2d8a5, ended SIGNOFF FAIL on the two 'timestep too small' stops (sequencer, above). The final `.ci/run` of the previous issue, on a clean clone of commit 6f7e584, ended SIGNOFF OPEN; its `make check` took 5250 s (87.5 min) of wall time on 8 cores, against the 30-minute aim, set by `convert` at tt (49.0 dB) the 20 mismatch seeds of `dc_levels` and the five corners of `late_decision`. A `.ci/run` on a clean clone of commit 45c3d55 ended SIGNOFF FAIL on `dc_ends` (design notes above) in about 84 minutes. The `.ci/run` on a clean clone of commit 561c7bf, took 79 min 28 s of wall time on 8 cores and 458 CPU minutes, against the 30-minute aim, and ended SIGNOFF FAIL on `convert` at tt (43.1 dB against 44 dB). Its sign-off spec check took 4680 s, and its last bench was `convert` at tt (4.33 us of the extracted core, about 40 CPU minutes). The 20 mismatch seeds of `dc_levels` (about 13 CPU minutes each) and `convert` set it. A whole `.ci/run` on a clean clone of commit cf8a11f took 33 min 18 s of wall time on 8 cores and 180 CPU minutes. Its sign-off spec check took 1954 s, and its longest bench, `convert` at tt, took 804 s.
+The `.ci/run` on a clean clone of commit 44f3a85, which adds the model, the routed sequencer and the power row's logic part, ended SIGNOFF OPEN and passed; its `make check` took 7098 s (118 min) of wall time on 8 cores, against the 30-minute aim. Its sign-off spec check took 6379 s and its planted faults 680 s (the model's fault read 14.5 to 15.0 dB at the five corners). `convert` at tt, about 41 minutes of one core with the 0.1 ns step limit, started last and set the end, behind the 20 seeds of `dc_levels` (about 13 CPU minutes each) and of `model` (about 3 CPU minutes each). The `.ci/run` before it, on commit 7c2d8a5, ended SIGNOFF FAIL on the two 'timestep too small' stops (sequencer, above). The `.ci/run` on a clean clone of commit 6f7e584, ended SIGNOFF OPEN; its `make check` took 5250 s (87.5 min) of wall time on 8 cores, against the 30-minute aim, set by `convert` at tt (49.0 dB) the 20 mismatch seeds of `dc_levels` and the five corners of `late_decision`. A `.ci/run` on a clean clone of commit 45c3d55 ended SIGNOFF FAIL on `dc_ends` (design notes above) in about 84 minutes. The `.ci/run` on a clean clone of commit 561c7bf, took 79 min 28 s of wall time on 8 cores and 458 CPU minutes, against the 30-minute aim, and ended SIGNOFF FAIL on `convert` at tt (43.1 dB against 44 dB). Its sign-off spec check took 4680 s, and its last bench was `convert` at tt (4.33 us of the extracted core, about 40 CPU minutes). The 20 mismatch seeds of `dc_levels` (about 13 CPU minutes each) and `convert` set it. A whole `.ci/run` on a clean clone of commit cf8a11f took 33 min 18 s of wall time on 8 cores and 180 CPU minutes. Its sign-off spec check took 1954 s, and its longest bench, `convert` at tt, took 804 s.
 
 ### Power while converting
 
-`power` at tt read 0.298 mW from the transistors in the first cut: 0.047 mW on VDD and 0.251 mW on VDDH. With the drawn core, the shifter's keepers, the larger SMP path and the group arbiters it reads 0.328 mW (0.059 mW on VDD and 0.268 mW on VDDH) in the final run of this issue. The clock generator and switch gates on VDDH take 100 uW more than their 150 uW budget, mostly in the wide CKP and CKN drivers that keep the gate edges under 100 ps. The routed sequencer's part is under power at 16 MS/s below.
+`power` at tt read 0.298 mW from the transistors in the first cut: 0.047 mW on VDD and 0.251 mW on VDDH. The clock generator and switch gates on VDDH take 100 uW more than their 150 uW budget, mostly in the wide CKP and CKN drivers that keep the gate edges under 100 ps. The routed sequencer's part is under power at 16 MS/s below.
 
 ### Top-plate capacitance, extracted against schematic
 
@@ -181,6 +200,7 @@ The sign-off of the landed converter took about 588 CPU minutes and its `.ci/run
 - `dc_levels` reads every frame's code on the bus, so the four frames whose VALID the sequencer withholds after start carry levels. It converts in frames 2 to 19 (1.194 us against 1.39 us). The two levels 2.5 LSB inside the ends of full scale stay in it, because `dc_ends` judges them against the sixteen-level fit of the same run, and a bench of their own would convert the sixteen levels again at five corners, which costs more than the two frames in each of the 20 seeds.
 - `thd` runs the 64-point transistor deck and the model's 16-point fit in one command bench, and `model_check` is gone.
 - `late_decision` starts its frame at once and stops 1.2 ns after the code is published (58.9 ns a case instead of 66 ns).
+- `dc_levels` lets its step grow to 0.2 ns instead of 0.1 ns (10% fewer timepoints, and one code of 25 runs 1 LSB apart, below), and `dac_settle` to 0.1 ns instead of 10 ps.
 
 `wake` grew from 0.86 to 1.32 us, because it now releases PD three times, and `dac_settle` from one group on the schematic array to seven groups on the drawn core (about 1.2 CPU minutes a corner).
 
@@ -195,13 +215,56 @@ The review proposed KLU with a truncation tolerance of 14 (`trtol` in the held-s
 | `dc_levels` of 1.13 us, five corners | in use / KLU, `xtrtol=14` | 347 to 359 / 232 to 268 s, not started together | codes identical at four corners, one end level 1 LSB apart at ss_cold, worst level error identical |
 | `dc_levels` of 1.19 us, tt and seeds 1 to 3 | in use / KLU | 369 to 391 / 349 to 373 s | codes identical but one in seed 3 (1 LSB), worst level error 0.606 / 0.616 LSB |
 | `dc_levels` of 1.13 us, tt | Sparse with `xtrtol=14` / KLU with `xtrtol=7` | 282 / 252 s | |
+| `dc_levels` of 1.19 us, tt, four runs started together | in use / Sparse, `xtrtol=14` / KLU / KLU, `xtrtol=14` | 591 / 559 / 580 / 583 s | |
 | held-sample fit, 20 frames, tt | in use / `trtol=14` / KLU, `trtol=14` | 166 / 142 / 135 s | `trtol=14` moves held values by up to 0.64 mV (0.137 LSB) with the input's phase, a shift of about 3 ps in the sampling instant; KLU moves none by more than 0.1 uV |
 
-KLU also found no operating point at sf_hot in three decks that start with the top plates floating: the held-sample deck with TRK low at the start, and `wake` and `pd_current`, which start in power-down. The sparse solver found all three. A truncation tolerance of 14 fails the review's bar of 0.02 LSB on held values, and KLU saved at most a few percent on whole converter runs started together, against the operating points that it loses. The sign-off keeps the settings in use. The held-sample deck now starts with TRK high, so that its top plates are tied to the input at the operating point whichever solver runs it.
+KLU also found no operating point at sf_hot in three decks that start with the top plates floating: the held-sample deck with TRK low at the start, and `wake` and `pd_current`, which start in power-down. The sparse solver found all three. A truncation tolerance of 14 fails the review's bar of 0.02 LSB on held values, and on whole converter runs started together neither KLU nor `xtrtol=14` saved more than 6%, against the operating points that KLU loses. The larger differences in the table come from runs that shared the machine with different loads. The sign-off keeps the settings in use. The held-sample deck now starts with TRK high, so that its top plates are tied to the input at the operating point whichever solver runs it.
 
 #### CPU time of the final run
 
-CPU_TABLE_HERE
+Two `.ci/run`s were made on clean clones, with 8 cores and nothing else running for most of their time (scratch runs shared the machine for the last 20 minutes of the first). The CPU minutes are the analysis times that each ngspice run prints, tabulated by `python3 -m cedfold.cpu_table build/signoff/cedfold`; they grow by up to 40% when eight runs share the machine, against one run alone. The logic benches run no ngspice deck and print no time.
+
+| | commit e476b85 | commit dde8ae4 |
+|---|---|---|
+| Changes against the other | | CLKB held still in the held-sample deck, `dc_levels` allowed a 0.2 ns step, `dac_settle` a 0.1 ns step |
+| `make check`, wall time | 4268 s (71.1 min) | SIGNOFF_FAIL_TIME |
+| Sign-off rows, wall time | 3422 s | 2854 s |
+| Planted faults, wall time | 784 s | FAULT_TIME_CI2 |
+| CPU minutes in all | 457.9 | CPU_CI2 |
+| Verdict | SIGNOFF OPEN, exit 0 | SIGNOFF FAIL: `model_agreement` 4.05 dB at sf_hot |
+
+The run of commit e476b85, by bench:
+
+| Bench | Runs | CPU minutes |
+|---|---|---|
+| fault cdac_array_column_group: model | 5 | 12.8 |
+| fault clkgen_double_ckp_pulldown: skew | 5 | 1.4 |
+| fault clkgen_weak_ckp_driver: skew | 5 | 1.4 |
+| fault sampling_core_long_ckp_route: skew | 5 | 1.7 |
+| fault sequencer_short_wake: logic_bench | 1 | not printed |
+| cdac_cap | 1 | 0.0 |
+| cmbuf_loop | 5 | 0.0 |
+| cmbuf_op | 5 | 0.0 |
+| convert | 1 | 27.8 |
+| dac_settle | 5 | 12.0 |
+| dc_levels | 25 | 182.4 |
+| hv_stress | 5 | 1.1 |
+| late_decision | 5 | 22.4 |
+| logic_bench | 1 | not printed |
+| logic_flow | 1 | not printed |
+| logic_reset | 1 | not printed |
+| model | 25 | 82.2 |
+| pd_current | 5 | 1.4 |
+| power | 1 | 3.1 |
+| runt | 5 | 11.7 |
+| skew | 25 | 6.2 |
+| thd | 5 | 55.8 |
+| wake | 5 | 34.5 |
+| all that printed a time | 147 | 457.9 |
+
+In the run of commit dde8ae4, `dc_levels` took 165.5 CPU minutes with the 0.2 ns step and gave the same codes in 24 of its 25 runs, one code 1 LSB apart in the other (ss_cold), and the same worst level errors. `dac_settle` took 2.0 CPU minutes against 12.0, with residues within 0.003 LSB. `thd` and `model` took 43.3 and 57.8 CPU minutes with CLKB held still, against 55.8 and 82.2, but the model's agreement moved (error-and-noise model, below), so the final commit keeps CLKB toggling and takes only the two step changes. It was not run as a whole. Its benches are those of the two runs above, about 430 CPU minutes and 67 minutes of wall time on 8 cores by the tables, against the 60 minutes and 400 CPU minutes that the sign-off must fit.
+
+The rest of the cost is the 20 seeds of `dc_levels` (about 7 CPU minutes each with eight runs sharing the machine) and of `model`, `thd` (64 held samples and a 16-sample fit at five corners), `wake` and `convert`. The planted faults run after every row, on two cores at a time, so the model's fault (five `model` runs) sets their wall time.
 
 ### Skew and held-sample THD, extracted against schematic
 
@@ -238,21 +301,21 @@ An earlier run on the schematic core, before the CKP chain was trimmed for the d
 
 ### Error-and-noise model
 
-`model` and `model_check` are command benches (`cedfold/model_bench.py`) that simulate the sample's own netlists through the decks in `benches/model/`: 16 held samples of the 70.75 MHz tone on the whole converter core with the comparator idle (two frames of warm-up first), an AC run of the CDAC that reads each bus's capacitance to both top plates, and the comparator's offset on a 1 mV-a-period ramp with the `.noise` estimate of its integration phase. The held samples are fitted to a third-order polynomial of input level and slope, and the model converts 4096 points of a -1 dBFS tone of 18169 cycles (`cedfold/model.py`). `model_check` also runs 16 held samples of a 71 MHz tone (71 cycles over 16 points) on the transistors and compares their THD with the model's for the same tone.
+`model` and `thd` are command benches (`cedfold/model_bench.py`) that simulate the sample's own netlists through the decks in `benches/model/`. Both fit the switch on 16 held samples of a 68.25 MHz tone at -1 dBFS on the whole converter core, with the comparator idle and four frames of warm-up, each read 4.75 ns after its sampling edge. The held samples are fitted to a third-order polynomial of input level and slope. `model` adds an AC run of the CDAC that reads each bus's capacitance to both top plates, and the comparator's offset on a 1 mV-a-period ramp with the `.noise` estimate of its integration phase, and converts 4096 points of a -1 dBFS tone of 18169 cycles (`cedfold/model.py`). `thd` adds 64 held samples of the 70.75 MHz tone (283 cycles) on the transistors, read at the same instant, and compares their THD with the model's for the same 64 edges.
 
-Figures from `signoff sim signoff/cedfold.toml model --corner CORNER --samples 0` and `... model_check ...` on the commit that adds the model, with five to seven runs sharing the machine:
+Figures from the final run (simulation budget, above):
 
-| Corner | SNDR (dB) | Held THD, model (dBc) | Fit rms (mV) | Total top plate (fF) | Comparator noise, estimate (uV) | THD, transistors / model, 71 MHz (dBc) | Difference (dB) |
-|---|---|---|---|---|---|---|---|
-| tt | 46.50 | -67.7 | 0.049 | 315.2 | 318 | -67.9 / -67.7 | 0.18 |
-| ss_cold | 46.66 | -64.4 | 0.062 | 340.0 | 225 | -64.5 / -64.4 | 0.07 |
-| ff_hot | 46.26 | -75.7 | 0.015 | 289.7 | 447 | -77.1 / -75.7 | 1.45 |
-| sf_hot | 46.19 | -68.8 | 0.120 | 315.1 | 420 | -66.1 / -68.8 | 2.69 |
-| fs_cold | 46.63 | -66.7 | 0.045 | 315.4 | 260 | -66.7 / -66.7 | 0.03 |
+| Corner | SNDR, model (dB) | Held THD at 70.75 MHz, transistors / model (dBc) | Agreement (dB) | Fit rms (mV) | Comparator noise, estimate (uV) |
+|---|---|---|---|---|---|
+| tt | 46.58 | -69.21 / -69.87 | 0.66 | 0.026 | 318 |
+| ss_cold | 46.96 | -65.69 / -68.39 | 2.69 | 0.080 | 225 |
+| ff_hot | 46.12 | -75.94 / -77.05 | 1.11 | 0.008 | 447 |
+| sf_hot | 46.26 | -70.56 / -70.30 | 0.26 | 0.068 | 420 |
+| fs_cold | 46.60 | -67.77 / -67.62 | 0.15 | 0.049 | 260 |
 
-At tt the input-referred terms are 1.36 mV of quantization, 0.18 mV of kT/C and 0.36 mV of comparator noise. The comparator's noise estimate exceeds its 0.40 mV design budget at ff_hot (447 uV) and sf_hot (420 uV); the model carries it, and it costs about 0.1 dB there. The agreement at sf_hot (2.69 dB against 3 dB) is the thinnest: at 16 points the transistors' THD takes nearly all of the held samples' scatter into its harmonic bins, and sf_hot scatters most (fit rms 0.12 mV). Each `model` run took about 3.3 minutes of one core and each `model_check` run about 6.4 minutes, most of it the held-sample transients (16 frames, 1.1 us each).
+These are from the `.ci/run` of commit e476b85, whose held-sample decks the final commit keeps. Over the 20 seeds the model reads 46.19 to 47.05 dB. The comparator's noise estimate exceeds its 0.40 mV design budget at ff_hot and sf_hot; the model carries it. The stretch row of 47 dB is missed at every corner, most by the weights of groups 6 and 2 (top-plate capacitance, above).
 
-Planted circuit faults for the model were worked through its rows before one was chosen. Comparator candidates ran in copies of the `comparator` bench at tt: the input pair drawn at 0.8 um instead of 8 um (a dropped digit) read 502 uV against 318 uV, about 1 dB of SNDR; the tail at 0.4 um instead of 4 um read 278 uV; the regeneration NMOS at 20 um instead of 2 um read 288 uV. None of these could fail `sndr`, which needs about four times the noise. In the array's group plan, column 3 given to group 4 instead of group 5 (`cdac_array_column_group`) leaves group 5 with 8 units a side and group 4 with 16, and the model reads 14.8 dB at tt on the extracted array, so it is the planted fault.
+The agreement is thin at ss_cold (2.69 dB against 3 dB), where the held samples are still moving by 0.12 mV in the 0.5 ns before the read and the fit leaves 0.08 mV rms. It also moves by several dB with the simulation's step pattern: the same benches with CLKB held still in the held-sample deck (commit dde8ae4) read 0.70 dB at ss_cold and 4.05 dB at sf_hot, and with KLU and `trtol=14` 0.80 dB at ss_cold, each the transistors' THD and the model's moving apart by up to 2.6 dB. The held decks keep CLKB toggling, as in the converter, and the cause of that scatter is not found. It is the next thing to mend on this row, for example by a read instant where the held value has settled at ss_cold or by more fitted samples.
 
 ### Sequencer through the stock flow
 
@@ -260,7 +323,7 @@ Planted circuit faults for the model were worked through its rows before one was
 
 ### Power at 16 MS/s
 
-`power` at tt reads 0.809 mW: 0.332 mW analog from the transistors (0.063 mW on VDD, 0.269 mW on VDDH) and 0.477 mW for the routed sequencer, from OpenROAD's power report at the typical Liberty (1.2 V, 25 C) with the activity of 20 converting frames of the sequencer testbench's VCD. The clock generator and switch gates on VDDH take 269 uW against their 150 uW budget, and the sequencer 477 uW against 500 uW. The analog run took about 3 minutes and the routed power run 42 s of wall time. The Walden figure of merit is in the datasheet.
+`power` at tt reads 0.802 mW in the final run: 0.325 mW analog from the transistors (0.057 mW on VDD, 0.268 mW on VDDH) and 0.477 mW for the routed sequencer, from OpenROAD's power report at the typical Liberty (1.2 V, 25 C) with the activity of 20 converting frames of the sequencer testbench's VCD. With the group arbiters it read 0.809 mW (0.063 mW on VDD). The clock generator and switch gates on VDDH take 268 uW against their 150 uW budget, and the sequencer 477 uW against 500 uW. The Walden figure of merit is in the datasheet.
 
 ### Planted layout faults
 
