@@ -66,7 +66,7 @@ Every figure below, unless its row says otherwise, comes from the sign-off run (
 
 The planted faults of the model (a column of the array given to the wrong group), of the layout (a doubled CKP pull-down, and CKP routed the long way round the array) and of the logic (a short wake-up count) are caught. The weak CKP driver of the first cut, redrawn in the layout, is not caught by the skew or edge-time rows and stays a listed miss in `signoff/pending`. VDDH itself reaches 3.6 V at ff_hot, above the kit's 3.3 V rating.
 
-The sign-off takes about 430 CPU minutes and 67 minutes on 8 cores, against the 400 CPU minutes and 60 minutes that it must fit (design notes, simulation budget).
+By the CPU tables of those two runs, the sign-off of this commit takes about 430 CPU minutes and 67 minutes on 8 cores, against the 400 CPU minutes and 60 minutes that it must fit; it was not run as a whole (design notes, simulation budget).
 
 ![Spectrum of 64 codes at tt](doc/convert_spectrum_tt.png)
 
@@ -110,7 +110,7 @@ make datasheet-plots RUN_LABEL="signoff run of commit ..."
 | `layout/` | Magic Tcl scripts that draw clkgen, sampsw and cdac_array, and the one that places them as the sampling core |
 | `logic/` | the sequencer, its d_cosim wrapper, testbenches and Makefile, and in `logic/flow/` the stock OpenROAD flow's settings, constraints and run script |
 | `benches/` | ngspice testbenches, one a row, the converter fixture, and in `benches/model/` the block decks that the model's benches run |
-| `cedfold/` | measurement code that the benches call (held samples, coherent spectra, the DC fit, codes and wake-up), the error-and-noise model and its benches, the power row's script, the latch-up and wide-metal rule script, and the layout and datasheet plots |
+| `cedfold/` | measurement code that the benches call (held samples, coherent spectra, the DC fit, codes and wake-up), the error-and-noise model and its benches, the power row's script, the latch-up and wide-metal rule script, the CPU table of a sign-off run, and the layout and datasheet plots |
 | `signoff/` | the sign-off configurations of the converter and of the drawn core, the locked limits and the pending list |
 | `crossings/` | the configuration that runs each block's shortest bench at the crossings of the specification's ranges (`make crossings`, outside CI) |
 | `tests/` | pytest tests of the measurement code, and planted faults in `tests/faults/` |

@@ -227,11 +227,11 @@ Two `.ci/run`s were made on clean clones, with 8 cores and nothing else running 
 | | commit e476b85 | commit dde8ae4 |
 |---|---|---|
 | Changes against the other | | CLKB held still in the held-sample deck, `dc_levels` allowed a 0.2 ns step, `dac_settle` a 0.1 ns step |
-| `make check`, wall time | 4268 s (71.1 min) | SIGNOFF_FAIL_TIME |
+| `make check`, wall time | 4268 s (71.1 min) | about 3540 s (59 min) to its failure, by the report's time |
 | Sign-off rows, wall time | 3422 s | 2854 s |
-| Planted faults, wall time | 784 s | FAULT_TIME_CI2 |
-| CPU minutes in all | 457.9 | CPU_CI2 |
-| Verdict | SIGNOFF OPEN, exit 0 | SIGNOFF FAIL: `model_agreement` 4.05 dB at sf_hot |
+| Planted faults, wall time | 784 s | 620 s |
+| CPU minutes in all | 457.9 | 380.3 |
+| Verdict | SIGNOFF OPEN, exit 0 | SIGNOFF FAIL, exit 2: `model_agreement` 4.05 dB at sf_hot |
 
 The run of commit e476b85, by bench:
 
