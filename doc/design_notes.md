@@ -194,7 +194,7 @@ The arbiters of the seven groups more than doubled the transistor count of `cdac
 
 ### Simulation budget
 
-The sign-off of the landed converter took about 588 CPU minutes and its `.ci/run` 7006 s of the 7200 s that CI allows. The converter decks then ran at 8.4 to 8.7 CPU minutes per simulated us and the held-sample decks at 2.6, and the 20 seeds of `dc_levels` were half of the whole. This change cuts the cost in four places:
+The sign-off of the landed converter took about 588 CPU minutes and its `.ci/run` 7006 s of the 7200 s that CI allows. The converter decks then ran at 8.4 to 8.7 CPU minutes per simulated us and the held-sample decks at 2.6, and the 20 seeds of `dc_levels` were half of the whole. This change cuts the cost in five places:
 
 - `cdac_switch` holds 225 MOS instead of 517, so the converter holds 377 instead of 669 (group decisions, above).
 - `dc_levels` reads every frame's code on the bus, so the four frames whose VALID the sequencer withholds after start carry levels. It converts in frames 2 to 19 (1.194 us against 1.39 us). The two levels 2.5 LSB inside the ends of full scale stay in it, because `dc_ends` judges them against the sixteen-level fit of the same run, and a bench of their own would convert the sixteen levels again at five corners, which costs more than the two frames in each of the 20 seeds.
@@ -202,7 +202,7 @@ The sign-off of the landed converter took about 588 CPU minutes and its `.ci/run
 - `late_decision` starts its frame at once and stops 1.2 ns after the code is published (58.9 ns a case instead of 66 ns).
 - `dc_levels` lets its step grow to 0.2 ns instead of 0.1 ns (10% fewer timepoints, and one code of 25 runs 1 LSB apart, below), and `dac_settle` to 0.1 ns instead of 10 ps.
 
-`wake` grew from 0.86 to 1.32 us, because it now releases PD three times, and `dac_settle` from one group on the schematic array to seven groups on the drawn core (about 1.2 CPU minutes a corner).
+`wake` grew from 0.86 to 1.32 us, because it now releases PD three times, and `dac_settle` from one group on the schematic array to seven groups on the drawn core (0.4 CPU minutes a corner with the step below).
 
 #### Solver settings
 
@@ -220,9 +220,9 @@ The review proposed KLU with a truncation tolerance of 14 (`trtol` in the held-s
 
 KLU also found no operating point at sf_hot in three decks that start with the top plates floating: the held-sample deck with TRK low at the start, and `wake` and `pd_current`, which start in power-down. The sparse solver found all three. A truncation tolerance of 14 fails the review's bar of 0.02 LSB on held values, and on whole converter runs started together neither KLU nor `xtrtol=14` saved more than 6%, against the operating points that KLU loses. The larger differences in the table come from runs that shared the machine with different loads. The sign-off keeps the settings in use. The held-sample deck now starts with TRK high, so that its top plates are tied to the input at the operating point whichever solver runs it.
 
-#### CPU time of the final run
+#### CPU time of the two CI runs
 
-Two `.ci/run`s were made on clean clones, with 8 cores and nothing else running for most of their time (scratch runs shared the machine for the last 20 minutes of the first). The CPU minutes are the analysis times that each ngspice run prints, tabulated by `python3 -m cedfold.cpu_table build/signoff/cedfold`; they grow by up to 40% when eight runs share the machine, against one run alone. The logic benches run no ngspice deck and print no time.
+Two `.ci/run`s were made on clean clones, with 8 cores and nothing else running for most of their time (scratch runs shared the machine for the last 20 minutes of the first). The CPU minutes are the analysis times that each ngspice run prints, tabulated by `python3 -m cedfold.cpu_table build/signoff/cedfold`, with each run's simulated length typed in from its deck; they grow by up to 40% when eight runs share the machine, against one run alone. The logic benches run no ngspice deck and print no time.
 
 | | commit e476b85 | commit dde8ae4 |
 |---|---|---|
@@ -235,32 +235,32 @@ Two `.ci/run`s were made on clean clones, with 8 cores and nothing else running 
 
 The run of commit e476b85, by bench:
 
-| Bench | Runs | CPU minutes |
-|---|---|---|
-| fault cdac_array_column_group: model | 5 | 12.8 |
-| fault clkgen_double_ckp_pulldown: skew | 5 | 1.4 |
-| fault clkgen_weak_ckp_driver: skew | 5 | 1.4 |
-| fault sampling_core_long_ckp_route: skew | 5 | 1.7 |
-| fault sequencer_short_wake: logic_bench | 1 | not printed |
-| cdac_cap | 1 | 0.0 |
-| cmbuf_loop | 5 | 0.0 |
-| cmbuf_op | 5 | 0.0 |
-| convert | 1 | 27.8 |
-| dac_settle | 5 | 12.0 |
-| dc_levels | 25 | 182.4 |
-| hv_stress | 5 | 1.1 |
-| late_decision | 5 | 22.4 |
-| logic_bench | 1 | not printed |
-| logic_flow | 1 | not printed |
-| logic_reset | 1 | not printed |
-| model | 25 | 82.2 |
-| pd_current | 5 | 1.4 |
-| power | 1 | 3.1 |
-| runt | 5 | 11.7 |
-| skew | 25 | 6.2 |
-| thd | 5 | 55.8 |
-| wake | 5 | 34.5 |
-| all that printed a time | 147 | 457.9 |
+| Bench | Runs | Simulated a run | CPU minutes |
+|---|---|---|---|
+| fault cdac_array_column_group: model | 5 | as `model` | 12.8 |
+| fault clkgen_double_ckp_pulldown: skew | 5 | 80 ns | 1.4 |
+| fault clkgen_weak_ckp_driver: skew | 5 | 80 ns | 1.4 |
+| fault sampling_core_long_ckp_route: skew | 5 | 80 ns | 1.7 |
+| fault sequencer_short_wake: logic_bench | 1 | logic simulation | not printed |
+| cdac_cap | 1 | one AC point | 0.0 |
+| cmbuf_loop | 5 | AC sweep | 0.0 |
+| cmbuf_op | 5 | operating point and 1.2 us | 0.0 |
+| convert | 1 | 4.33 us | 27.8 |
+| dac_settle | 5 | 0.16 us | 12.0 |
+| dc_levels | 25 | 1.194 us | 182.4 |
+| hv_stress | 5 | 80 ns | 1.1 |
+| late_decision | 5 | 10 x 58.9 ns | 22.4 |
+| logic_bench | 1 | logic simulation | not printed |
+| logic_flow | 1 | OpenROAD flow | not printed |
+| logic_reset | 1 | logic simulation | not printed |
+| model | 25 | 1.21 us held, 0.35 us comparator, AC | 82.2 |
+| pd_current | 5 | 0.26 us | 1.4 |
+| power | 1 | 0.395 us | 3.1 |
+| runt | 5 | 12 x 52.4 ns | 11.7 |
+| skew | 25 | 80 ns | 6.2 |
+| thd | 5 | 1.21 us and 4.21 us held | 55.8 |
+| wake | 5 | 1.322 us | 34.5 |
+| all that printed a time | 147 | | 457.9 |
 
 In the run of commit dde8ae4, `dc_levels` took 165.5 CPU minutes with the 0.2 ns step and gave the same codes in 24 of its 25 runs, one code 1 LSB apart in the other (ss_cold), and the same worst level errors. `dac_settle` took 2.0 CPU minutes against 12.0, with residues within 0.003 LSB. `thd` and `model` took 43.3 and 57.8 CPU minutes with CLKB held still, against 55.8 and 82.2, but the model's agreement moved (error-and-noise model, below), so the final commit keeps CLKB toggling and takes only the two step changes. It was not run as a whole. Its benches are those of the two runs above, about 430 CPU minutes and 67 minutes of wall time on 8 cores by the tables, against the 60 minutes and 400 CPU minutes that the sign-off must fit.
 
