@@ -12,7 +12,7 @@ import numpy as np
 
 from cedfold import model, spectrum
 from cedfold.held import held_samples, sampling_edges
-from cedfold.post import run_folder, supply
+from cedfold.post import TONE_CYCLES, TONE_POINTS, run_folder, supply
 from cedfold.waveform import MeasurementError, column, figure, read_table
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -40,9 +40,9 @@ SOURCE_PHASE = math.radians(17)
 FIT_FREQUENCY = 68.25e6
 FIT_RECORDS = 16
 
-# thd tone, 283 cycles over 64 points
-THD_CYCLES = 283
-THD_POINTS = 64
+# thd tone, the one that convert converts (283 cycles over 64 points)
+THD_CYCLES = TONE_CYCLES
+THD_POINTS = TONE_POINTS
 THD_FREQUENCY = THD_CYCLES / THD_POINTS * model.SAMPLE_RATE
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = ([-+0-9.eE]+|nan|inf|-inf)\s*$", re.MULTILINE)
