@@ -1,8 +1,8 @@
 * Converter testbench fixture
 
-* Keep the usual truncation tolerance. ngspice cuts it to 1 when XSPICE
-* elements are present, which nearly doubled the timepoints of a converter run.
-.option xtrtol=7
+* Each deck that includes this sets its own truncation tolerance (xtrtol). ngspice
+* cuts it to 1 when XSPICE elements are present, which nearly doubled the
+* timepoints of a converter run.
 
 .include spice/wire_loads.spice
 .include spice/adc_core.spice

@@ -1,5 +1,9 @@
 Whole converter on sixteen DC levels
 .include benches/converter.inc
+* Truncation tolerance of 10: it takes 10% of the Newton iterations off 7 and gave
+* the same codes in all 25 runs, where 14 moved a code in 4 of the 20 seeds (design
+* notes, simulation budget).
+.option xtrtol=10
 
 * levels at (k + 0.5)/16 of full scale, one a frame from the second, 1 ns steps,
 * then 2.5 LSB inside each end of full scale

@@ -1,5 +1,8 @@
 Late and unresolved decisions against the recorded code
-.option xtrtol=7
+* Truncation tolerance of 14. It took 18% of the Newton iterations off 7 on a slice
+* of dc_levels, and gave no disagreement and the same undecided steps here (design
+* notes, simulation budget).
+.option xtrtol=14
 
 .include spice/wire_loads.spice
 .include spice/adc_core.spice

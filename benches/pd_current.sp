@@ -1,5 +1,9 @@
 Whole converter in power-down
 .include benches/converter.inc
+* Truncation tolerance of 14. It took 18% of the Newton iterations off 7 on a slice
+* of dc_levels, and moved the currents here by at most 0.006 uA (design notes,
+* simulation budget).
+.option xtrtol=14
 
 * mid-scale input, both clocks running
 VINPS vinps 0 0.6

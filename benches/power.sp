@@ -1,5 +1,9 @@
 Whole converter power while converting
 .include benches/converter.inc
+* Truncation tolerance of 14. It took 18% of the Newton iterations off 7 on a slice
+* of dc_levels, and moved the power here by 0.00003 mW (design notes, simulation
+* budget).
+.option xtrtol=14
 
 * -1 dBFS tone
 VINPS vinps 0 sin(0.6 0.2675 70.75meg 0 0 17)

@@ -1,5 +1,7 @@
 Runt decisions against the group states and the code
-.option xtrtol=7
+* Truncation tolerance of 14. It took 18% of the Newton iterations off 7 on a slice
+* of dc_levels, and gave no disagreement here (design notes, simulation budget).
+.option xtrtol=14
 
 .include spice/wire_loads.spice
 .include benches/sequencer.inc

@@ -169,8 +169,16 @@ def group_capacitances(folder):
 
 
 def comparator(folder):
-    """Untrimmed offset and the noise estimate from .noise of the sample's comparator."""
-    printed = simulate("comparator.sp", folder, expect=["offset_mv", "tint_ps", "noise_uv"])
+    """Untrimmed offset and the noise estimate from .noise of the sample's comparator.
+
+    The noise is summed to the bandwidth 1 / (2 tint) of the integration time that
+    the offset deck measures, in a deck of its own.
+    """
+    printed = simulate("comparator.sp", folder, expect=["offset_mv", "tint_ps"])
+    tint = printed["tint_ps"] * 1e-12
+    if not tint > 0:
+        raise MeasurementError(f"comparator integration time {printed['tint_ps']} ps")
+    printed.update(simulate("comparator_noise.sp", folder / "noise", {"tint": f"{tint:.6g}"}, expect=["noise_uv"]))
     return printed["offset_mv"] * 1e-3, printed["noise_uv"] * 1e-6, printed
 
 

@@ -1,8 +1,5 @@
-Comparator offset and noise of the sample for the model
+Comparator offset and integration time of the sample for the model
 .include spice/wire_loads.spice
-
-* The sparse solver is selected because KLU breaks .noise.
-.options sparse
 
 .param tclk=5.208333n
 .param ten='1n+2.5*tclk'
@@ -44,41 +41,17 @@ CDP decp 0 10f
 CDN decn 0 10f
 .ic v(decp)=0
 
-* Noise copy in its integration phase, on its own supply. CLKB is held high, and
-* 1 MH chokes hold the pair drains at 0.8 VDD and the outputs at VDD for the
-* operating point, so that the pair is saturated as it is while it integrates.
-* The 1 kohm feeds are noiseless because the held top plate has no resistor.
-VDDZ vddz 0 {vdd}
-VCLKZ clkz 0 {vdd}
-VINPZ inpz 0 {vcm}
-VINNZ innz 0 {vcm}
-RINPZ inpz heldpz 1k noisy=0
-RINNZ innz heldnz 1k noisy=0
-XCTPZ heldpz vss cap_cmim w=13u l=13u
-XCTNZ heldnz vss cap_cmim w=13u l=13u
-VNZ heldpz toppz 0 ac 1
-XNZ toppz heldnz clkz vddz vss decpz decnz decrpz decrnz vddz vss comparator
-VHOLDD holdd 0 {0.8*vdd}
-VHOLDL holdl 0 {vdd}
-LDP xnz.dp holdd 1e6
-LDN xnz.dn holdd 1e6
-LLP xnz.lp holdl 1e6
-LLN xnz.ln holdl 1e6
-CDRPZ decrpz 0 20f
-CDRNZ decrnz 0 20f
-CDPZ decpz 0 10f
-CDNZ decnz 0 10f
-
 .control
 set num_threads=1
 save vdd decp inp inn xdut.ck xdut.lp xdut.ln
 
-* Shrink the chokes for the transient, because 1 MH stalls its first timepoint.
-alter @ldp[inductance] = 1n
-alter @ldn[inductance] = 1n
-alter @llp[inductance] = 1n
-alter @lln[inductance] = 1n
-tran 20p 352n
+* Steps up to 100 ps. The 20 ps limit of ngspice's default doubled the timepoints
+* between decisions; over the five corners and 20 seeds the offset came out the
+* same in 24 of 25 runs (1 mV, the ramp's step, apart in the other) and the
+* integration time within 0.9 ps (design notes, simulation budget). The noise copy
+* has a deck of its own (comparator_noise.sp), so that this transient does not
+* carry it.
+tran 20p 352n 0 100p
 
 * integration time of the first enabled decision, as the comparator bench takes it
 let tclk = 5.208333e-9
@@ -105,15 +78,6 @@ let tint_ps = tint * 1e12
 echo "offset_mv = $&offset_mv"
 echo "tint_ps = $&tint_ps"
 
-* input-referred noise of the copy, summed to the integrator's noise bandwidth
-delete all
-alter @ldp[inductance] = 1e6
-alter @ldn[inductance] = 1e6
-alter @llp[inductance] = 1e6
-alter @lln[inductance] = 1e6
-noise v(xnz.dp, xnz.dn) VNZ dec 20 1e3 $&fnbw
-let noise_uv = inoise_total * 1e6
-echo "noise_uv = $&noise_uv"
 * CPU time of the analyses, for the simulation budget
 rusage time
 .endc

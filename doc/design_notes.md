@@ -82,8 +82,9 @@ Each failure met while designing is kept here with its cause and fix, block by b
 | Code-to-valid timing misfired in a smoke run with a 50 ps step. | Bridges see a crossing only at an analog timepoint. | Timing checks on bridge outputs allow one step. |
 | pd raised at time 0 missed the asynchronous reset in Icarus. | No posedge is seen at time 0. | The testbench raises pd at 500 ps. |
 | `dc_levels` at tt on the extracted core stopped with 'timestep too small' at 1372.9 ns, in the last comparison of the upper end level, where the residue was 1.3 mV and the comparator's kickback swung it through zero. | Not found. Gear order 2, 50 iterations a timepoint, or both, stopped at the same instant. | The bridges, the d_cosim model and the reset inverter act after 10 ps instead of 1 ps. That run, and runs with a 0.1 ns step limit or with abstol of 1e-11 and vntol of 1e-5 instead, each ran through with the same codes (0.74 LSB, ends 0.33 LSB). |
-| With the bridges at the routed 0.847 ns instead of 0.9 ns, `convert` at tt stopped with 'timestep too small' at 1435.5 ns and `dc_levels` at tt sample 7 at 310.4 ns (CI run of commit 7c2d8a5), each 0.55 to 0.65 ns after CLKB rose for the last comparison of a frame. | Not found. The moved edges shifted the residues, and a near-balanced last comparison stopped the step control as in the row above. | `abstol` of 1e-11 with `vntol` of 1e-5 stopped again at 373.1 ns. A step limit of 0.1 ns (`tran 0.2n ... 0 0.1n`) ran `dc_levels` sample 7 through in 5% more time, with the same codes as bridges of 0.85 ns (0.85 LSB), so the converter benches that run the comparator (`convert`, `dc_levels`, `wake`, `power`) carried it. With the grant cells of 225 MOS, `dc_levels` runs at 0.2 ns again, with the same codes in 24 of 25 runs (simulation budget, below). |
+| With the bridges at the routed 0.847 ns instead of 0.9 ns, `convert` at tt stopped with 'timestep too small' at 1435.5 ns and `dc_levels` at tt sample 7 at 310.4 ns (CI run of commit 7c2d8a5), each 0.55 to 0.65 ns after CLKB rose for the last comparison of a frame. | Not found. The moved edges shifted the residues, and a near-balanced last comparison stopped the step control as in the row above. | `abstol` of 1e-11 with `vntol` of 1e-5 stopped again at 373.1 ns. A step limit of 0.1 ns (`tran 0.2n ... 0 0.1n`) ran `dc_levels` sample 7 through in 5% more time, with the same codes as bridges of 0.85 ns (0.85 LSB), so the converter benches that run the comparator (`convert`, `dc_levels`, `wake`, `power`) carried it. With the grant cells of 225 MOS, `dc_levels` runs at 0.2 ns again, with the same codes in 24 of 25 runs, and so does `wake` with the sequencer model's delay of 300 ps (simulation budget, below). |
 | With levels in the frames whose VALID is withheld, `dc_levels` read 93 LSB at sf_hot: the first frame converted -0.5625 V as code 127, a zero input. | TRK rises a period after start, and at sf_hot the level shifter's slow tracking edge flips after the first sampling edge, so the first frame held the top plates' starting value. | The first frame carries no level, and the bench reads the codes of frames 2 to 19 (1.194 us). |
+| With `xtrtol=14`, seeds 9 and 14 of `dc_levels` stopped with 'timestep too small' at 1.118 and 0.686 us, with a step of 2.5e-22 s, and `wake` at ff_hot with a 0.2 ns step limit likewise at 1.107 us (scratch runs of the decks that the `.ci/run` of commit dde8ae4 wrote). | By d_cosim's source, it runs the sequencer model after each accepted step, and when the model's output comes more than its delay (10 ps) before the end of that step, d_cosim cuts the step back with a breakpoint a third of the delay after the output. Most steps are longer than 10 ps, so most output changes were cut back so. A step of 2.5e-22 s fits such a breakpoint landing just after the last accepted point; the runs do not show it directly. | The model's delay is 300 ps and the output buffers' 0.557 ns, so an output still starts 867 ps after the input bridge's crossing, but the model's delay is longer than any step a converter deck allows and d_cosim posts each output ahead. Both seeds and `wake` at ff_hot then ran through. The two earlier stops of this table may have had the same cause; that was not rerun. |
 
 ### Error-and-noise model
 
@@ -93,6 +94,7 @@ Each failure met while designing is kept here with its cause and fix, block by b
 | The model's SNDR is 2.5 dB below that of ideal groups at tt (46.5 against 48.6 dB with the same switch, noise and offset). | The extracted group 2 carries 2.11 units against 2 (0.11 units is 0.22 LSB), and group 6 31.84 units against 32. Group 2 alone costs 1.7 dB, group 6 0.8 dB. A bus's coupling to the top plate adds to its group's weight. | Not mended. The row `sndr` is met at every corner with 2.2 dB or more to spare, and the stretch row of 47 dB is missed at every corner (46.2 to 46.7 dB). Shortening group 2's bus run beside the top-plate strips is the next step. |
 | The model's agreement with the transistors compared unlike figures: `thd` read its 64 samples at 2.6 ns, before the gain groups' return at ss_cold and during it at sf_hot, the model read at 4.5 ns (4.1 and 4.6 dB apart), and `model_check` compared 16 samples at 71 MHz, where harmonics 2 to 9 fold onto every bin but DC and the tone. | Two benches with two read instants, and a check tone with too few points. | `thd` is a command bench that runs the 64-point transistor deck and the model, whose switch is fitted on 16 held samples at 68.25 MHz after four warm-up frames. Every held sample is read 4.75 ns after the sampling edge, where the gain groups' return moves it by at most 0.027 mV at ss_cold and sf_hot and the first comparison has not begun. `model_check` is gone. |
 | With CLKB held still in the held-sample deck, which took 22% off `thd` and 30% off `model`, `model_agreement` read 4.05 dB at sf_hot against 3 dB (`.ci/run` of commit dde8ae4), and 0.70 dB at ss_cold against 2.69 dB with CLKB toggling. | The comparator is idle in the held deck, so CLKB reaches only its clock gate, yet the held values moved by up to 0.2 mV at tt, in a pattern that does not follow the input, and the transistors' and the model's THD moved apart by up to 2.6 dB. Not separated by a run. | CLKB toggles again, as in the converter (error-and-noise model, below). |
+| With CLKB at rest in the held deck from just after the read until a period before the next tracking phase (16 of its 24 edges a frame, 21% of the fit deck's timepoints at tt), `model_agreement` read 4.88 dB at ss_cold, and held values moved by up to 0.33 mV (`signoff sim` of `thd` at four corners). | The numerical error of the held decks. At reltol 1e-4 a held value carries up to 1.5 mV of error against the same deck at reltol 1e-5, most of it a gain and delay that the fit takes out, and up to 0.3 mV that follows the step pattern, so any change of the step pattern moves the 16-point fit's cubic terms and the model's THD by up to 2.5 dB. At reltol 1e-5 the same rest of CLKB moved no held value by more than 25 uV (error-and-noise model, below). | Not taken. The held decks keep CLKB toggling and reltol 1e-4 until their cost can be paid (simulation budget, below). |
 | The held deck's operating point failed at sf_hot with KLU ('Transient op failed'). | TRK started low, so the top plates floated at the operating point, and KLU found no solution where the sparse solver did. | The held deck starts with TRK high, so the top plates are tied to the input at the operating point. |
 | The switches track for about 5.5 ns at sf_hot and 8 to 10 ns at the other corners, against the architecture's 10 ns. | The level shifter's tracking edge is slow on purpose (its request inverter and tracking pull-down were made weak against the keepers, clock generator above), and at sf_hot its pull-down, a slow lv-driven NMOS at 125 C, flips the latch about 10 ns after TRK rises (level_hold falls over 4 ns, and CKN rises 11.8 ns into the frame). | Not mended yet. Every row holds at sf_hot (held-sample THD -64.2 dBc at the former 2.6 ns read and -69.0 dBc settled, SNDR of the model 46.2 dB), and the open item `track_window` in `signoff/pending` carries the figure. Moving TRK 53 ps earlier (0.9 to 0.847 ns) moved the sampling instant at sf_hot by about 2 ps (held samples shift by 0.49 mV rms, correlated with the input's slope), a delay that no distortion figure shows. |
 
@@ -156,7 +158,7 @@ A 0.2 us run of `dc_levels` at tt, alone on one core, with reltol=1e-4 and Gear 
 | `xtrtol=7`, trapezoidal | 4,900 | 32 s | 2.6 |
 | `xtrtol=7`, reltol=1e-3 | 3,098 | 20 s | 1.6 |
 
-The benches keep Gear and reltol=1e-4, which the kit's MOS models need to avoid 'timestep too small', and set `xtrtol=7`. These runs used a stand-in buffer in a scratch copy, not the `cmbuf` that the design holds. With the design's blocks, `convert` at tt (4.33 us) took 994 s and `dc_levels` at ss_cold (1.39 us) 297 s, 3.8 and 3.6 CPU minutes per simulated us, with four to five runs sharing the machine.
+The benches keep Gear and reltol=1e-4, which the kit's MOS models need to avoid 'timestep too small', and set `xtrtol=7` (each converter deck now sets its own, simulation budget below). These runs used a stand-in buffer in a scratch copy, not the `cmbuf` that the design holds. With the design's blocks, `convert` at tt (4.33 us) took 994 s and `dc_levels` at ss_cold (1.39 us) 297 s, 3.8 and 3.6 CPU minutes per simulated us, with four to five runs sharing the machine.
 
 The `.ci/run` on a clean clone of commit 44f3a85, which adds the model, the routed sequencer and the power row's logic part, ended SIGNOFF OPEN and passed; its `make check` took 7098 s (118 min) of wall time on 8 cores, against the 30-minute aim. Its sign-off spec check took 6379 s and its planted faults 680 s (the model's fault read 14.5 to 15.0 dB at the five corners). `convert` at tt, about 41 minutes of one core with the 0.1 ns step limit, started last and set the end, behind the 20 seeds of `dc_levels` (about 13 CPU minutes each) and of `model` (about 3 CPU minutes each). The `.ci/run` before it, on commit 7c2d8a5, ended SIGNOFF FAIL on the two 'timestep too small' stops (sequencer, above). The `.ci/run` on a clean clone of commit 6f7e584, ended SIGNOFF OPEN; its `make check` took 5250 s (87.5 min) of wall time on 8 cores, against the 30-minute aim, set by `convert` at tt (49.0 dB) the 20 mismatch seeds of `dc_levels` and the five corners of `late_decision`. A `.ci/run` on a clean clone of commit 45c3d55 ended SIGNOFF FAIL on `dc_ends` (design notes above) in about 84 minutes. The `.ci/run` on a clean clone of commit 561c7bf, took 79 min 28 s of wall time on 8 cores and 458 CPU minutes, against the 30-minute aim, and ended SIGNOFF FAIL on `convert` at tt (43.1 dB against 44 dB). Its sign-off spec check took 4680 s, and its last bench was `convert` at tt (4.33 us of the extracted core, about 40 CPU minutes). The 20 mismatch seeds of `dc_levels` (about 13 CPU minutes each) and `convert` set it. A whole `.ci/run` on a clean clone of commit cf8a11f took 33 min 18 s of wall time on 8 cores and 180 CPU minutes. Its sign-off spec check took 1954 s, and its longest bench, `convert` at tt, took 804 s.
 
@@ -218,7 +220,46 @@ The review proposed KLU with a truncation tolerance of 14 (`trtol` in the held-s
 | `dc_levels` of 1.19 us, tt, four runs started together | in use / Sparse, `xtrtol=14` / KLU / KLU, `xtrtol=14` | 591 / 559 / 580 / 583 s | |
 | held-sample fit, 20 frames, tt | in use / `trtol=14` / KLU, `trtol=14` | 166 / 142 / 135 s | `trtol=14` moves held values by up to 0.64 mV (0.137 LSB) with the input's phase, a shift of about 3 ps in the sampling instant; KLU moves none by more than 0.1 uV |
 
-KLU also found no operating point at sf_hot in three decks that start with the top plates floating: the held-sample deck with TRK low at the start, and `wake` and `pd_current`, which start in power-down. The sparse solver found all three. A truncation tolerance of 14 fails the review's bar of 0.02 LSB on held values, and on whole converter runs started together neither KLU nor `xtrtol=14` saved more than 6%, against the operating points that KLU loses. The larger differences in the table come from runs that shared the machine with different loads. The sign-off keeps the settings in use. The held-sample deck now starts with TRK high, so that its top plates are tied to the input at the operating point whichever solver runs it.
+KLU also found no operating point at sf_hot in three decks that start with the top plates floating: the held-sample deck with TRK low at the start, and `wake` and `pd_current`, which start in power-down. The sparse solver found all three. A truncation tolerance of 14 fails the review's bar of 0.02 LSB on held values. The CPU times of this table do not measure the settings: two runs of one 0.25 us slice of `dc_levels` with the same 30,064 Newton iterations took 89.2 and 70.1 s with four runs sharing the machine. Counted in iterations, `xtrtol=14` takes 18% off the converter decks (next section). The sign-off kept the settings in use after these runs. The held-sample deck now starts with TRK high, so that its top plates are tied to the input at the operating point whichever solver runs it.
+
+#### Truncation tolerance by deck, the sequencer model's delay and the comparator deck
+
+CPU seconds are no measure of a setting here, so these runs count Newton iterations. On one 0.25 us slice of `dc_levels` at tt (the deck cut short and run by `signoff sim`), with the step limit of 0.2 ns and the sequencer model's delay of 10 ps unless the row says otherwise:
+
+| Setting | Newton iterations | Accepted / rejected timepoints | Codes of the slice's two frames |
+|---|---|---|---|
+| `xtrtol=7` (in use) | 30,064 | 6,197 / 2,089 | 6, 22 |
+| `xtrtol=7`, `itl4=40` | 30,064 | 6,197 / 2,089 | 6, 22 |
+| `xtrtol=7`, step limit 1 ns | 29,214 | 5,863 / 2,081 | 6, 22 |
+| `xtrtol=7`, sequencer model's delay 300 ps | 30,020 | 6,186 / 2,097 | 6, 22 |
+| `xtrtol=10` | 27,165 | 5,552 / 1,783 | 6, 22 |
+| `xtrtol=14` | 24,647 | 4,987 / 1,512 | 6, 22 |
+| `xtrtol=14`, sequencer model's delay 300 ps | 24,460 | 4,954 / 1,491 | 6, 22 |
+| `xtrtol=20` | 22,267 | 4,496 / 1,303 | 6, 22 |
+| `xtrtol=30` | 20,160 | 4,071 / 1,049 | 7, 23 |
+| `xtrtol=50` | 17,830 | 3,575 / 779 | 7, 22 |
+
+No step is cut for a Newton failure (`itl4` changes nothing), and the rejected timepoints are the truncation test's. The same slice with the sequencer replaced by sources that replay its outputs took 33,419 iterations, so XSPICE costs no timepoints of its own. A CLKB edge that starts no comparison costs about 20 timepoints in both the converter and the held-sample deck, and one that does about 70.
+
+Full-length runs against the `.ci/run`s of commits e476b85 and dde8ae4 (the settings in use), by `signoff sim` one bench and corner at a time, and for the seeds of `dc_levels` the decks that those runs wrote with only the changed lines edited:
+
+| Bench | Setting | Runs | Against the settings in use |
+|---|---|---|---|
+| `dc_levels` | `xtrtol=14` | five corners, 20 seeds | codes identical at the five corners and in 14 seeds; one code 1 LSB apart in seeds 1, 3, 4 and 8, which moved the worst level error from 0.522 to 0.615, 0.606 to 0.616, 0.471 to 0.606 and 0.559 to 0.849 LSB; seeds 9 and 14 stopped with 'timestep too small' (sequencer, above) |
+| `dc_levels` | `xtrtol=7`, reltol 1e-5 | seed 8 | codes identical to `xtrtol=7` at reltol 1e-4, so the code that `xtrtol=14` moved (134 to 135) moved away from the finer run |
+| `dc_levels` | `xtrtol=14`, model delay 300 ps | seeds 9 and 14 | ran through; one code 1 LSB apart in each |
+| `dc_levels` | `xtrtol=10`, model delay 300 ps | five corners, 20 seeds | codes identical in all 25 runs |
+| `convert` | `xtrtol=14`, step limit 0.2 / 0.1 ns | tt | 5 / 4 of 65 codes 1 LSB apart, SNDR 47.75 to 48.41 / 48.63 dB |
+| `convert` | `xtrtol=10`, model delay 300 ps | tt | codes 18 and 47 of 65 1 LSB apart (also moved by both runs above), SNDR 49.03 dB |
+| `wake` | `xtrtol=14`, step limit 0.2 ns | five corners | codes identical at four corners; ff_hot stopped with 'timestep too small' at 1.107 us |
+| `wake` | `xtrtol=14`, step limit 0.1 ns, model delay 10 ps and 300 ps | five corners each | codes identical, wake times within 0.024 ns |
+| `wake` | `xtrtol=14`, step limit 0.2 ns, model delay 300 ps | five corners | codes identical; wake times within 0.012 ns at the four corners that `signoff sim` ran (ff_hot ran as a copy of the deck that `signoff sim` wrote, with the step limit edited) |
+| `late_decision` | `xtrtol=14`, model delay 300 ps | five corners | no disagreement, the same undecided steps, end margin within 2.2 ps, forced-move margin within 0.014 ns, VREF hold current within 0.04 uA |
+| `runt` | `xtrtol=14`, model delay 300 ps | five corners | no disagreement |
+| `pd_current`, `power` | `xtrtol=14`, model delay 300 ps | five corners, tt | power-down current within 0.006 uA, power 0.80196 against 0.80193 mW |
+| `model`'s comparator deck | 100 ps step limit, noise copy in a deck of its own | five corners, 20 seeds | offset identical in 24 of 25 runs and 1 mV (the ramp's step) lower in seed 5, integration time within 0.9 ps, noise identical at the corners and within 5.4 uV (1.7%) at the seeds, where the noise copy now draws the mismatch that the offset deck's comparator draws |
+
+Taken: the sequencer model's delay of 300 ps in every converter deck; `xtrtol=14` in `wake`, `late_decision`, `runt`, `pd_current` and `power`, and a 0.2 ns step limit in `wake`; `xtrtol=10` in `dc_levels`; the comparator deck's 100 ps step limit and its noise copy in `benches/model/comparator_noise.sp`. Not taken: `xtrtol=14` in `dc_levels`, which moved codes beyond the review's bar (at most one code 1 LSB apart in a run with the worst level error within 0.05 LSB) and, in the one seed checked, away from a run at reltol 1e-5, and any change to `convert`, whose two to five moved codes are beyond the bar too. The held-sample decks are unchanged (error-and-noise model, above).
 
 #### CPU time of the two CI runs
 
@@ -315,7 +356,20 @@ Figures from the final run (simulation budget, above):
 
 These are from the `.ci/run` of commit e476b85, whose held-sample decks the final commit keeps. Over the 20 seeds the model reads 46.19 to 47.05 dB. The comparator's noise estimate exceeds its 0.40 mV design budget at ff_hot and sf_hot; the model carries it. The stretch row of 47 dB is missed at every corner, most by the weights of groups 6 and 2 (top-plate capacitance, above).
 
-The agreement is thin at ss_cold (2.69 dB against 3 dB), where the held samples are still moving by 0.12 mV in the 0.5 ns before the read and the fit leaves 0.08 mV rms. It also moves by several dB with the simulation's step pattern: the same benches with CLKB held still in the held-sample deck (commit dde8ae4) read 0.70 dB at ss_cold and 4.05 dB at sf_hot, and with KLU and `trtol=14` 0.80 dB at ss_cold, each the transistors' THD and the model's moving apart by up to 2.6 dB. The held decks keep CLKB toggling, as in the converter, and the cause of that scatter is not found. It is the next thing to mend on this row, for example by a read instant where the held value has settled at ss_cold or by more fitted samples.
+The agreement is thin at ss_cold (2.69 dB against 3 dB), where the held samples are still moving by 0.12 mV in the 0.5 ns before the read and the fit leaves 0.08 mV rms. It also moves by several dB with the simulation's step pattern: the same benches with CLKB held still in the held-sample deck (commit dde8ae4) read 0.70 dB at ss_cold and 4.05 dB at sf_hot, and with KLU and `trtol=14` 0.80 dB at ss_cold, each the transistors' THD and the model's moving apart by up to 2.6 dB. The held decks keep CLKB toggling, as in the converter.
+
+The scatter is the held decks' numerical error. These runs took the decks of the `.ci/run` of commit e476b85 at ss_cold and sf_hot and changed only the tolerances and CLKB (the second column compares each with the first run of its corner):
+
+| Held fit at ss_cold, 16 samples | Held values against the first row | Fit rms (mV) | Timepoints |
+|---|---|---|---|
+| reltol 1e-5, CLKB toggling | | 0.014 | 28,121 |
+| reltol 1e-5, CLKB at rest from the read to the next tracking phase | 25 uV at most, 10 uV rms | 0.013 | 20,462 |
+| reltol 1e-4, CLKB toggling (in use) | 1.46 mV at most, 0.91 mV rms | 0.080 | 15,429 |
+| reltol 1e-4, CLKB at rest | 1.48 mV at most, 0.90 mV rms | 0.104 | 12,177 |
+| reltol 1e-5, `trtol=30`, CLKB at rest | 0.59 mV at most, 0.36 mV rms (against the second row) | 0.031 | 14,331 |
+| reltol 1e-5, `trtol=70`, CLKB at rest | 1.48 mV at most, 0.92 mV rms (against the second row) | 0.079 | 11,956 |
+
+So the error follows the truncation tolerance (reltol times trtol), not the Newton tolerance: reltol 1e-5 with a trtol ten times larger is as far off as reltol 1e-4. With reltol 1e-5 and CLKB at rest, the 64-sample THD and the model fitted on its own run agree to 0.59 dB at ss_cold (-66.20 against -66.79 dBc) and 0.06 dB at sf_hot (-68.87 against -68.93 dBc), against 2.69 and 0.26 dB in use. The mending is to run the held decks at reltol 1e-5, where CLKB can rest while the sample is held unread, which costs a third more timepoints than the decks in use (20,462 against 15,429 for the fit at ss_cold); the sign-off's budget cannot take it yet (simulation budget, below).
 
 ### Sequencer through the stock flow
 
