@@ -19,9 +19,9 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 FIT_ORDER = 3
 
-# Skip four frames while VCM settles from the start. In the fit runs the third
-# frame's held value sat 0.04 to 0.07 mV off the fit at tt, ss_cold and sf_hot,
-# and the fourth within the fit's own scatter.
+# Skip four frames of the 64-sample record while VCM settles from the start. In
+# the fit runs at reltol 1e-4 the third frame's held value sat 0.04 to 0.07 mV off
+# the fit at tt, ss_cold and sf_hot, and the fourth within the fit's own scatter.
 WARM_UP_FRAMES = 4
 
 # Read every held value 4.75 ns after the CLKS edge, where the comparator sees it.
@@ -36,9 +36,19 @@ CM_BEFORE = 0.2e-9
 SOURCE_AMPLITUDE = 0.535
 SOURCE_PHASE = math.radians(17)
 
-# Switch fit tone, apart from the tone that thd checks
+# Switch fit tone, apart from the tone that thd checks, run at reltol 1e-5 with
+# CLKB at rest while the sample is held unread (benches/model/held_fit.sp). At the
+# sign-off's 1e-4 a held value carried up to 1.5 mV of error against 1e-5, up to
+# 0.3 mV of it following the step pattern, which moved the fit's cubic terms and
+# the model's THD by up to 2.5 dB (design notes, error-and-noise model). At 1e-5
+# the third frame sat 22 to 57 uV off the fit at ss_cold and sf_hot and the fourth
+# 5 to 13 uV, within the fit's scatter, so the fit skips three frames. Eight
+# samples after them moved the model's 64-sample THD by at most 0.16 dB against
+# sixteen.
 FIT_FREQUENCY = 68.25e6
-FIT_RECORDS = 16
+FIT_WARM_UP_FRAMES = 3
+FIT_RECORDS = 8
+FIT_OPTIONS = {"reltol": "1e-5"}
 
 # thd tone, the one that convert converts (283 cycles over 64 points)
 THD_CYCLES = TONE_CYCLES
@@ -65,8 +75,11 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def write_deck(template, folder, parameters=None):
-    """The template with the sample's models and cells, project paths made absolute."""
+def write_deck(template, folder, parameters=None, options=None):
+    """The template with the sample's models and cells, project paths made absolute.
+
+    Options given here follow the sign-off's header, so they replace its values.
+    """
     lines = (DECKS / template).read_text().splitlines()
     body = []
     for line in lines[1:]:
@@ -76,6 +89,8 @@ def write_deck(template, folder, parameters=None):
                 line = f".param {name}={value}"
         body.append(line)
     header = [lines[0], f".include {setting('SIGNOFF_HEADER')}", f".include {setting('SIGNOFF_NETLIST')}"]
+    if options:
+        header.append(".options " + " ".join(f"{name}={value}" for name, value in options.items()))
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
     deck = folder / "run.sp"
@@ -83,9 +98,9 @@ def write_deck(template, folder, parameters=None):
     return deck
 
 
-def simulate(template, folder, parameters=None, expect=()):
+def simulate(template, folder, parameters=None, expect=(), options=None):
     """Run one deck in its own folder; fail on any ngspice error or missing figure."""
-    deck = write_deck(template, folder, parameters)
+    deck = write_deck(template, folder, parameters, options)
     print(f"model bench: simulating {template} in {folder.name}", flush=True)
     with open(folder / "run.log", "w") as log:
         status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
@@ -114,14 +129,14 @@ class HeldRecord:
     cm_step_mv: float
 
 
-def read_held(table, frequency, records, vdd):
+def read_held(table, frequency, records, vdd, warm_up=WARM_UP_FRAMES):
     """Input level and slope at each sampling edge, the held differential top plate and its settling."""
     time = column(table, "time")
     edges = sampling_edges(time, column(table, "clks"), vdd)
     top = column(table, "topp") - column(table, "topn")
-    held = held_samples(time, top, edges, READ_DELAY, records, skip=WARM_UP_FRAMES)
-    earlier = held_samples(time, top, edges, READ_DELAY - SETTLE_WINDOW, records, skip=WARM_UP_FRAMES)
-    edges = edges[WARM_UP_FRAMES:WARM_UP_FRAMES + records]
+    held = held_samples(time, top, edges, READ_DELAY, records, skip=warm_up)
+    earlier = held_samples(time, top, edges, READ_DELAY - SETTLE_WINDOW, records, skip=warm_up)
+    edges = edges[warm_up:warm_up + records]
 
     # Take level and slope from the source's own equation, checked against the saved source
     phase = 2 * np.pi * frequency * edges + SOURCE_PHASE
@@ -137,14 +152,14 @@ def read_held(table, frequency, records, vdd):
     return HeldRecord(level, slope, held, float(np.max(np.abs(held - earlier)) * 1e3), float(np.mean(step) * 1e3))
 
 
-def held_record(folder, frequency, records, vdd):
-    simulate("held.sp", folder, {"fin": f"{frequency:.10g}", "warmup": WARM_UP_FRAMES, "records": records})
-    return read_held(read_table(folder / "held.txt"), frequency, records, vdd)
+def held_record(folder, frequency, records, vdd, template="held.sp", warm_up=WARM_UP_FRAMES, options=None):
+    simulate(template, folder, {"fin": f"{frequency:.10g}", "warmup": warm_up, "records": records}, options=options)
+    return read_held(read_table(folder / "held.txt"), frequency, records, vdd, warm_up)
 
 
 def fit_switch(folder, vdd):
     """The switch's held-sample fit from its own run of the fit tone, and the fit's rms error."""
-    record = held_record(folder, FIT_FREQUENCY, FIT_RECORDS, vdd)
+    record = held_record(folder, FIT_FREQUENCY, FIT_RECORDS, vdd, "held_fit.sp", FIT_WARM_UP_FRAMES, FIT_OPTIONS)
     coefficients, fit_rms = model.fit_held(record.level, record.slope, record.held, SOURCE_AMPLITUDE, FIT_FREQUENCY)
     switch = model.Switch(tuple(float(value) for value in coefficients), SOURCE_AMPLITUDE, FIT_FREQUENCY)
     return switch, fit_rms
