@@ -1,8 +1,9 @@
 Whole converter on a 70.75 MHz tone
 .include benches/converter.inc
-* Truncation tolerance of 7. With 14, or with 10 and the sequencer model's 300 ps
-* delay, two to five of the 65 codes came 1 LSB apart from those of 7 with its
-* 10 ps delay (design notes, simulation budget).
+* Truncation tolerance of 7. With the sequencer model's 300 ps delay, 10 gave the
+* same 65 codes as 7, and both moved codes 18 and 47 by 1 LSB against 7 with the
+* former 10 ps delay; 14 with the former delay moved four or five (design notes,
+* simulation budget).
 .option xtrtol=7
 
 * -1 dBFS, 283 cycles over 64 samples, 0.2675 V peak a side

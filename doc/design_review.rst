@@ -293,8 +293,12 @@ runs named in the design notes.
        in use they saved under 6% on ``dc_levels``, ``trtol=14`` moved held
        samples by up to 0.14 LSB, and KLU found no operating point where the
        top plates float. ``dc_levels`` steps up to 0.2 ns and ``dac_settle``
-       up to 0.1 ns. Not met yet: the sign-off takes about 430 CPU minutes
-       and 67 minutes on 8 cores.
+       up to 0.1 ns. Counted in Newton iterations, a truncation tolerance of
+       14 takes 18% off the converter decks; it is taken where it moved no
+       code, with 10 in ``dc_levels``, the sequencer model's delay of 300 ps
+       (which ended two 'timestep too small' stops), and a switch fit at
+       reltol 1e-5 on eight samples. Not met yet: the ``.ci/run`` of commit
+       285e34d took 64 minutes and its sign-off 425 CPU minutes.
      - The per-bench CPU table and wall time of the final ``.ci/run``, and
        the comparison of the solver settings, in the design notes.
    * - L2

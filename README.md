@@ -30,14 +30,14 @@ One LSB is 4.6875 mV differential. After PD is released, VALID is withheld for f
 
 ## Results
 
-Every figure below, unless its row says otherwise, comes from the sign-off run (`signoff run signoff/cedfold.toml`) inside one `.ci/run` on a clean clone of commit e476b85, which ended SIGNOFF OPEN: everything that failed is in `signoff/pending`, and `.ci/run` passed, in 71 minutes on 8 cores (design notes, simulation budget). The commit that follows it lets `dc_levels` step up to 0.2 ns and `dac_settle` up to 0.1 ns; its figures for those two rows come from a `.ci/run` on a clean clone of commit dde8ae4, which also held CLKB still in the held-sample deck and ended SIGNOFF FAIL on `model_agreement` (4.05 dB at sf_hot), so that change was taken back. The sampling core is simulated from its extracted netlist (capacitance only) in every bench that holds it, and the DAC switches, comparator and buffer from their schematics. The corners are tt (tt, 1.20 V, 3.3 V, 27 C), ss_cold (ss, 1.08 V, 3.0 V, -40 C, passives wcs), ff_hot (ff, 1.32 V, 3.6 V, 125 C, passives bcs), sf_hot (sf, 1.08 V, 3.0 V, 125 C) and fs_cold (fs, 1.08 V, 3.0 V, -40 C). The same run signed off the drawn core alone (`signoff/sampling_core.toml`: DRC, LVS and skew at tt, ss_cold and ff_hot) with SIGNOFF PASS. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row at every corner.
+Every figure below, unless its row says otherwise, comes from the sign-off run (`signoff run signoff/cedfold.toml`) inside one `.ci/run` on a clean clone of commit 285e34d, which ended SIGNOFF OPEN: everything that failed is in `signoff/pending`, and `.ci/run` passed, in 64 minutes on 8 cores and 425 CPU minutes, against the 60 minutes and 400 CPU minutes that it must fit (design notes, simulation budget). The sampling core is simulated from its extracted netlist (capacitance only) in every bench that holds it, and the DAC switches, comparator and buffer from their schematics. The corners are tt (tt, 1.20 V, 3.3 V, 27 C), ss_cold (ss, 1.08 V, 3.0 V, -40 C, passives wcs), ff_hot (ff, 1.32 V, 3.6 V, 125 C, passives bcs), sf_hot (sf, 1.08 V, 3.0 V, 125 C) and fs_cold (fs, 1.08 V, 3.0 V, -40 C). The same run signed off the drawn core alone (`signoff/sampling_core.toml`: DRC, LVS and skew at tt, ss_cold and ff_hot) with SIGNOFF PASS. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row at every corner.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
-| SNDR at 70.97 MHz, -1 dBFS, 4096 points | at least 44 dB | 46.12 dB | ff_hot | model | met; 46.58 dB at tt, the stretch row of 47 dB missed |
-| SNDR over 20 mismatch seeds | at least 44 dB | 46.19 dB | tt | model | met |
-| Model against transistor held-sample THD, same 64 samples | within 3 dB | 2.69 dB | ss_cold | model | met, thinly (design notes, error-and-noise model) |
-| SNDR, whole converter, 70.75 MHz at -1 dBFS, 64 codes | at least 44 dB | 47.75 dB | tt | extracted core | met |
+| SNDR at 70.97 MHz, -1 dBFS, 4096 points | at least 44 dB | 46.12 dB | ff_hot | model | met; 46.50 dB at tt, the stretch row of 47 dB missed |
+| SNDR over 20 mismatch seeds | at least 44 dB | 46.22 dB | tt | model | met |
+| Model against transistor held-sample THD, same 64 samples | within 3 dB | 2.38 dB | ff_hot | model | met; the transistors' 64 samples carry about 2 dB of numerical scatter (design notes, error-and-noise model) |
+| SNDR, whole converter, 70.75 MHz at -1 dBFS, 64 codes | at least 44 dB | 49.03 dB | tt | extracted core | met; 47.75 dB before the sequencer model's delay moved two codes by 1 LSB (design notes, simulation budget) |
 | Held-sample THD, 70.75 MHz at -1 dBFS, read 4.75 ns after the edge | at most -56 dBc | -65.7 dBc | ss_cold | extracted core | met; -67.8 to -75.9 dBc at the other corners |
 | NMOS-to-PMOS turn-off skew | at most 20 ps | 5.9 ps | ff_hot | extracted core | met |
 | Skew over 20 mismatch seeds | at most 20 ps | 2.1 ps | tt | extracted core | met |
@@ -55,10 +55,10 @@ Every figure below, unless its row says otherwise, comes from the sign-off run (
 | Common-mode buffer phase margin | at least 60 deg | 79.6 deg | fs_cold | schematic | met |
 | Buffer input pair and tail saturation margin | at least 0 mV | 136 mV | ff_hot | schematic | met |
 | CDAC capacitance of one side | at most 300 fF | 280 fF | tt | extracted core | met |
-| Worst group's residue at the next comparator edge, drawn array | at most 0.25 LSB | 0.226 LSB | ss_cold | extracted core | met (run of dde8ae4; 0.229 LSB with a 10 ps step) |
+| Worst group's residue at the next comparator edge, drawn array | at most 0.25 LSB | 0.226 LSB | ss_cold | extracted core | met (0.229 LSB with a 10 ps step in the run of commit e476b85) |
 | Group plates, states and code after a runt of stepped height | 0 | 0 | every corner | extracted core | met |
 | Group states against the code, one comparison cut short in ten steps | 0 | 0 | every corner | extracted core | met |
-| Steps of that search with no decision, closest decision to the evaluation's end | at least 1, at most 50 ps | 2, 33.9 ps | sf_hot, fs_cold | extracted core | met |
+| Steps of that search with no decision, closest decision to the evaluation's end | at least 1, at most 50 ps | 2, 36.1 ps | sf_hot, fs_cold | extracted core | met |
 | Forced move of an undecided group before the next comparison | at least 0.5 ns | 1.06 ns | ss_cold | extracted core | met |
 | VREF current while every group holds | at most 10 uA | 6.2 uA | ff_hot | extracted core | met |
 | Sequencer testbench failures, unknown outputs after reset | 0 | 0, 0 | one run | logic simulation | met |
@@ -66,11 +66,11 @@ Every figure below, unless its row says otherwise, comes from the sign-off run (
 
 The planted faults of the model (a column of the array given to the wrong group), of the layout (a doubled CKP pull-down, and CKP routed the long way round the array) and of the logic (a short wake-up count) are caught. The weak CKP driver of the first cut, redrawn in the layout, is not caught by the skew or edge-time rows and stays a listed miss in `signoff/pending`. VDDH itself reaches 3.6 V at ff_hot, above the kit's 3.3 V rating.
 
-By the CPU tables of those two runs, the sign-off of this commit takes about 430 CPU minutes and 67 minutes on 8 cores, against the 400 CPU minutes and 60 minutes that it must fit; it was not run as a whole (design notes, simulation budget).
+The `.ci/run` of commit 285e34d took 64 minutes and its sign-off 425 CPU minutes, against the 60 minutes and 400 CPU minutes that it must fit; the cuts left are in the design notes (simulation budget).
 
 ![Spectrum of 64 codes at tt](doc/convert_spectrum_tt.png)
 
-The spectrum above is drawn from the codes of `convert` at tt in the run of commit e476b85 (47.7 dB).
+The spectrum above is drawn from the codes of `convert` at tt in the run of commit e476b85 (47.7 dB); the final run's codes give 49.0 dB, two codes apart.
 
 ## Sampling core
 
@@ -91,7 +91,7 @@ You need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice 45 wi
 | `make layout-plot` | draws `doc/sampling_core.png` from the drawn core | under a minute |
 | `make spectrum` | runs `convert` at tt and draws its spectrum to `build/spectrum/convert_spectrum_tt.png`, printing its progress once a minute | about 20 minutes |
 | `make signoff` | the sign-off of the drawn core, then of the converter | about 70 minutes |
-| `make check` | `test`, `rules` and `signoff`, then prints the open items | 71 minutes (commit e476b85) |
+| `make check` | `test`, `rules` and `signoff`, then prints the open items | 64 minutes (commit 285e34d) |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI | not timed with this design |
 
 `.ci/run` installs the system packages it needs and runs `make check`.

@@ -68,15 +68,15 @@ The wake-up row below bounds the time from the fall of PD to the first valid cod
 
 ## Results
 
-Every figure comes from the sign-off run (`signoff run signoff/cedfold.toml`) inside one `.ci/run` on a clean clone of commit e476b85, at five corners: tt (1.20 V, 3.3 V, 27 C), ss_cold (1.08 V, 3.0 V, -40 C, passives wcs), ff_hot (1.32 V, 3.6 V, 125 C, passives bcs), sf_hot (1.08 V, 3.0 V, 125 C) and fs_cold (1.08 V, 3.0 V, -40 C), except the DAC residue, which comes from the `.ci/run` of commit dde8ae4 with the step that the bench now allows. Min and Max are taken over the five corners, and a mismatch row's over 20 fixed seeds at tt, where Typical is the tt run without mismatch. Tones are at -1 dBFS. In the Source column, model means the Python error-and-noise model, whose parameters come from block simulations of the same corner and seed. Extracted means that the testbench simulates the netlist extracted from the drawn sampling core (capacitance only), with the DAC switches, comparator and buffer as schematics with estimated wire loads.
+Every figure comes from the sign-off run (`signoff run signoff/cedfold.toml`) inside one `.ci/run` on a clean clone of commit 285e34d (the plots below name their own runs), at five corners: tt (1.20 V, 3.3 V, 27 C), ss_cold (1.08 V, 3.0 V, -40 C, passives wcs), ff_hot (1.32 V, 3.6 V, 125 C, passives bcs), sf_hot (1.08 V, 3.0 V, 125 C) and fs_cold (1.08 V, 3.0 V, -40 C). Min and Max are taken over the five corners, and a mismatch row's over 20 fixed seeds at tt, where Typical is the tt run without mismatch. Tones are at -1 dBFS. In the Source column, model means the Python error-and-noise model, whose parameters come from block simulations of the same corner and seed. Extracted means that the testbench simulates the netlist extracted from the drawn sampling core (capacitance only), with the DAC switches, comparator and buffer as schematics with estimated wire loads.
 
 | Row | Limit | Min | Typical (tt) | Max | Source | Status |
 |---|---|---|---|---|---|---|
-| SNDR at 70.97 MHz, 4096 points (`sndr`) | at least 44 dB | 46.12 dB (ff_hot) | 46.58 dB | 46.96 dB (ss_cold) | model | met; stretch row of 47 dB missed |
-| SNDR at 70.97 MHz over 20 seeds (`sndr_mismatch`) | at least 44 dB | 46.19 dB | 46.58 dB | 47.05 dB | model | met |
-| SNDR of the whole converter at 70.75 MHz, 64 codes (`convert`) | at least 44 dB | | 47.75 dB | | extracted | met, tt only |
+| SNDR at 70.97 MHz, 4096 points (`sndr`) | at least 44 dB | 46.12 dB (ff_hot) | 46.50 dB | 46.95 dB (ss_cold) | model | met; stretch row of 47 dB missed |
+| SNDR at 70.97 MHz over 20 seeds (`sndr_mismatch`) | at least 44 dB | 46.22 dB | 46.50 dB | 47.10 dB | model | met |
+| SNDR of the whole converter at 70.75 MHz, 64 codes (`convert`) | at least 44 dB | | 49.03 dB | | extracted | met, tt only |
 | Held-sample THD at 70.75 MHz, read 4.75 ns after the edge (`thd`) | at most -56 dBc | -75.9 dBc (ff_hot) | -69.2 dBc | -65.7 dBc (ss_cold) | extracted | met; stretch row of -62 dBc met |
-| Model against transistor held-sample THD (`model_agreement`) | within 3 dB | 0.15 dB (fs_cold) | 0.66 dB | 2.69 dB (ss_cold) | model | met |
+| Model against transistor held-sample THD (`model_agreement`) | within 3 dB | 0.25 dB (tt) | 0.25 dB | 2.38 dB (ff_hot) | model | met |
 | NMOS-to-PMOS turn-off skew (`skew`) | at most 20 ps | 0.46 ps (fs_cold) | 1.06 ps | 5.90 ps (ff_hot) | extracted | met |
 | Skew over 20 seeds (`skew_mismatch`) | at most 20 ps | 0.47 ps | 1.06 ps | 2.08 ps | extracted | met |
 | CKN fall at the switch gates (`ckn_fall`) | at most 100 ps | 57.7 ps (fs_cold) | 66.1 ps | 91.7 ps (sf_hot) | extracted | met |
@@ -86,7 +86,7 @@ Every figure comes from the sign-off run (`signoff run signoff/cedfold.toml`) in
 | Levels 2.5 LSB inside each end of full scale (`dc_ends`) | at most 1.5 LSB | 0.15 LSB (fs_cold) | 0.38 LSB | 1.02 LSB (ff_hot) | extracted | met; up to 1.50 LSB over the 20 seeds, which the row does not judge |
 | Wake-up to the first valid code within 2 LSB, worst of three releases (`wake`) | at most 1 us | 0.354 us | 0.354 us | 0.354 us | extracted | met |
 | Error of the first valid code after wake-up (`wake_first_valid`) | at most 2 LSB | 0 LSB | 0 LSB | 0 LSB | extracted | met |
-| Power-down current, VDD and VDDH (`pd_current`) | at most 5 uA | 0.009 uA (ss_cold) | 0.017 uA | 0.86 uA (ff_hot) | extracted | met |
+| Power-down current, VDD and VDDH (`pd_current`) | at most 5 uA | 0.006 uA (ss_cold) | 0.011 uA | 0.86 uA (ff_hot) | extracted | met |
 | VREF pin current in power-down (`pd_vref_current`) | at most 2 uA | 0.00002 uA (ss_cold) | 0.010 uA | 1.38 uA (ff_hot) | extracted | met |
 | Total power at 16 MS/s (`power`) | at most 1.0 mW | | 0.802 mW | | extracted, logic from the routed design | met, tt only |
 | CDAC capacitance of one side (`cdac_size`) | at most 300 fF | | 280.2 fF | | extracted | met, tt only |
@@ -106,7 +106,7 @@ The Walden figure of merit is
 
 FOM = P / (2^ENOB x fs), with ENOB = (SNDR - 1.76 dB) / 6.02 dB.
 
-With the total power at tt (0.802 mW), the model's SNDR at tt (46.58 dB, ENOB 7.45) and fs of 16 MS/s, it is 288 fJ per conversion step. With the SNDR of 64 transistor codes at tt (47.75 dB, ENOB 7.64) it would be 251 fJ. Note that the input lies in the ninth Nyquist zone, so the figure holds for a 70.97 MHz input and not for a baseband one.
+With the total power at tt (0.802 mW), the model's SNDR at tt (46.50 dB, ENOB 7.43) and fs of 16 MS/s, it is 290 fJ per conversion step. With the SNDR of 64 transistor codes at tt (49.03 dB, ENOB 7.85) it would be 217 fJ. Note that the input lies in the ninth Nyquist zone, so the figure holds for a 70.97 MHz input and not for a baseband one.
 
 ## Plots
 

@@ -94,7 +94,7 @@ Each failure met while designing is kept here with its cause and fix, block by b
 | The model's SNDR is 2.5 dB below that of ideal groups at tt (46.5 against 48.6 dB with the same switch, noise and offset). | The extracted group 2 carries 2.11 units against 2 (0.11 units is 0.22 LSB), and group 6 31.84 units against 32. Group 2 alone costs 1.7 dB, group 6 0.8 dB. A bus's coupling to the top plate adds to its group's weight. | Not mended. The row `sndr` is met at every corner with 2.2 dB or more to spare, and the stretch row of 47 dB is missed at every corner (46.2 to 46.7 dB). Shortening group 2's bus run beside the top-plate strips is the next step. |
 | The model's agreement with the transistors compared unlike figures: `thd` read its 64 samples at 2.6 ns, before the gain groups' return at ss_cold and during it at sf_hot, the model read at 4.5 ns (4.1 and 4.6 dB apart), and `model_check` compared 16 samples at 71 MHz, where harmonics 2 to 9 fold onto every bin but DC and the tone. | Two benches with two read instants, and a check tone with too few points. | `thd` is a command bench that runs the 64-point transistor deck and the model, whose switch is fitted on 16 held samples at 68.25 MHz after four warm-up frames. Every held sample is read 4.75 ns after the sampling edge, where the gain groups' return moves it by at most 0.027 mV at ss_cold and sf_hot and the first comparison has not begun. `model_check` is gone. |
 | With CLKB held still in the held-sample deck, which took 22% off `thd` and 30% off `model`, `model_agreement` read 4.05 dB at sf_hot against 3 dB (`.ci/run` of commit dde8ae4), and 0.70 dB at ss_cold against 2.69 dB with CLKB toggling. | The comparator is idle in the held deck, so CLKB reaches only its clock gate, yet the held values moved by up to 0.2 mV at tt, in a pattern that does not follow the input, and the transistors' and the model's THD moved apart by up to 2.6 dB. Not separated by a run. | CLKB toggles again, as in the converter (error-and-noise model, below). |
-| With CLKB at rest in the held deck from just after the read until a period before the next tracking phase (16 of its 24 edges a frame, 21% of the fit deck's timepoints at tt), `model_agreement` read 4.88 dB at ss_cold, and held values moved by up to 0.33 mV (`signoff sim` of `thd` at four corners). | The numerical error of the held decks. At reltol 1e-4 a held value carries up to 1.5 mV of error against the same deck at reltol 1e-5, most of it a gain and delay that the fit takes out, and up to 0.3 mV that follows the step pattern, so any change of the step pattern moves the 16-point fit's cubic terms and the model's THD by up to 2.5 dB. At reltol 1e-5 the same rest of CLKB moved no held value by more than 25 uV (error-and-noise model, below). | Not taken. The held decks keep CLKB toggling and reltol 1e-4 until their cost can be paid (simulation budget, below). |
+| With CLKB at rest in the held deck from just after the read until a period before the next tracking phase (16 of its 24 edges a frame, 21% of the fit deck's timepoints at tt), `model_agreement` read 4.88 dB at ss_cold, and held values moved by up to 0.33 mV (`signoff sim` of `thd` at four corners). | The numerical error of the held decks. At reltol 1e-4 a held value carries up to 1.5 mV of error against the same deck at reltol 1e-5, most of it a gain and delay that the fit takes out, and up to 0.3 mV that follows the step pattern, so any change of the step pattern moves the 16-point fit's cubic terms and the model's THD by up to 2.5 dB. At reltol 1e-5 the same rest of CLKB moved no held value by more than 25 uV (error-and-noise model, below). | The switch fit's own deck (`benches/model/held_fit.sp`) runs at reltol 1e-5 with CLKB at rest while the sample is held unread, and the fit takes eight samples after three warm-up frames instead of sixteen after four, which costs 27% fewer timepoints than the deck before. The 64-sample deck keeps CLKB toggling and reltol 1e-4, whose cost at 1e-5 the budget cannot take (error-and-noise model, below). |
 | The held deck's operating point failed at sf_hot with KLU ('Transient op failed'). | TRK started low, so the top plates floated at the operating point, and KLU found no solution where the sparse solver did. | The held deck starts with TRK high, so the top plates are tied to the input at the operating point. |
 | The switches track for about 5.5 ns at sf_hot and 8 to 10 ns at the other corners, against the architecture's 10 ns. | The level shifter's tracking edge is slow on purpose (its request inverter and tracking pull-down were made weak against the keepers, clock generator above), and at sf_hot its pull-down, a slow lv-driven NMOS at 125 C, flips the latch about 10 ns after TRK rises (level_hold falls over 4 ns, and CKN rises 11.8 ns into the frame). | Not mended yet. Every row holds at sf_hot (held-sample THD -64.2 dBc at the former 2.6 ns read and -69.0 dBc settled, SNDR of the model 46.2 dB), and the open item `track_window` in `signoff/pending` carries the figure. Moving TRK 53 ps earlier (0.9 to 0.847 ns) moved the sampling instant at sf_hot by about 2 ps (held samples shift by 0.49 mV rms, correlated with the input's slope), a delay that no distortion figure shows. |
 
@@ -196,7 +196,7 @@ The arbiters of the seven groups more than doubled the transistor count of `cdac
 
 ### Simulation budget
 
-The sign-off of the landed converter took about 588 CPU minutes and its `.ci/run` 7006 s of the 7200 s that CI allows. The converter decks then ran at 8.4 to 8.7 CPU minutes per simulated us and the held-sample decks at 2.6, and the 20 seeds of `dc_levels` were half of the whole. This change cuts the cost in five places:
+The sign-off of the landed converter took about 588 CPU minutes and its `.ci/run` 7006 s of the 7200 s that CI allows. The converter decks then ran at 8.4 to 8.7 CPU minutes per simulated us and the held-sample decks at 2.6, and the 20 seeds of `dc_levels` were half of the whole. The change that followed cut the cost in five places:
 
 - `cdac_switch` holds 225 MOS instead of 517, so the converter holds 377 instead of 669 (group decisions, above).
 - `dc_levels` reads every frame's code on the bus, so the four frames whose VALID the sequencer withholds after start carry levels. It converts in frames 2 to 19 (1.194 us against 1.39 us). The two levels 2.5 LSB inside the ends of full scale stay in it, because `dc_ends` judges them against the sixteen-level fit of the same run, and a bench of their own would convert the sixteen levels again at five corners, which costs more than the two frames in each of the 20 seeds.
@@ -250,7 +250,7 @@ Full-length runs against the `.ci/run`s of commits e476b85 and dde8ae4 (the sett
 | `dc_levels` | `xtrtol=14`, model delay 300 ps | seeds 9 and 14 | ran through; one code 1 LSB apart in each |
 | `dc_levels` | `xtrtol=10`, model delay 300 ps | five corners, 20 seeds | codes identical in all 25 runs |
 | `convert` | `xtrtol=14`, step limit 0.2 / 0.1 ns | tt | 5 / 4 of 65 codes 1 LSB apart, SNDR 47.75 to 48.41 / 48.63 dB |
-| `convert` | `xtrtol=10`, model delay 300 ps | tt | codes 18 and 47 of 65 1 LSB apart (also moved by both runs above), SNDR 49.03 dB |
+| `convert` | `xtrtol=10`, model delay 300 ps | tt | codes 18 and 47 of 65 1 LSB apart (also moved by both runs above), SNDR 49.03 dB; the same codes as `xtrtol=7` with the 300 ps delay (`.ci/run` of commit ccd32c3), so the delay moved them |
 | `wake` | `xtrtol=14`, step limit 0.2 ns | five corners | codes identical at four corners; ff_hot stopped with 'timestep too small' at 1.107 us |
 | `wake` | `xtrtol=14`, step limit 0.1 ns, model delay 10 ps and 300 ps | five corners each | codes identical, wake times within 0.024 ns |
 | `wake` | `xtrtol=14`, step limit 0.2 ns, model delay 300 ps | five corners | codes identical; wake times within 0.012 ns at the four corners that `signoff sim` ran (ff_hot ran as a copy of the deck that `signoff sim` wrote, with the step limit edited) |
@@ -259,53 +259,47 @@ Full-length runs against the `.ci/run`s of commits e476b85 and dde8ae4 (the sett
 | `pd_current`, `power` | `xtrtol=14`, model delay 300 ps | five corners, tt | power-down current within 0.006 uA, power 0.80196 against 0.80193 mW |
 | `model`'s comparator deck | 100 ps step limit, noise copy in a deck of its own | five corners, 20 seeds | offset identical in 24 of 25 runs and 1 mV (the ramp's step) lower in seed 5, integration time within 0.9 ps, noise identical at the corners and within 5.4 uV (1.7%) at the seeds, where the noise copy now draws the mismatch that the offset deck's comparator draws |
 
-Taken: the sequencer model's delay of 300 ps in every converter deck; `xtrtol=14` in `wake`, `late_decision`, `runt`, `pd_current` and `power`, and a 0.2 ns step limit in `wake`; `xtrtol=10` in `dc_levels`; the comparator deck's 100 ps step limit and its noise copy in `benches/model/comparator_noise.sp`. Not taken: `xtrtol=14` in `dc_levels`, which moved codes beyond the review's bar (at most one code 1 LSB apart in a run with the worst level error within 0.05 LSB) and, in the one seed checked, away from a run at reltol 1e-5, and any change to `convert`, whose two to five moved codes are beyond the bar too. The held-sample decks are unchanged (error-and-noise model, above).
+Taken: the sequencer model's delay of 300 ps in every converter deck; `xtrtol=14` in `wake`, `late_decision`, `runt`, `pd_current` and `power`, and a 0.2 ns step limit in `wake`; `xtrtol=10` in `dc_levels`; the comparator deck's 100 ps step limit and its noise copy in `benches/model/comparator_noise.sp`. Not taken: `xtrtol=14` in `dc_levels`, which moved codes beyond the review's bar (at most one code 1 LSB apart in a run with the worst level error within 0.05 LSB) and, in the one seed checked, away from a run at reltol 1e-5, and any change to `convert`'s tolerance: the runs with 14 moved four or five codes, beyond the bar. With the 300 ps delay, 10 gave `convert` the same codes as 7, so it can take 10 next. The held-sample decks are unchanged (error-and-noise model, above).
 
-#### CPU time of the two CI runs
+#### CPU time of the CI runs
 
-Two `.ci/run`s were made on clean clones, with 8 cores and nothing else running for most of their time (scratch runs shared the machine for the last 20 minutes of the first). The CPU minutes are the analysis times that each ngspice run prints, tabulated by `python3 -m cedfold.cpu_table build/signoff/cedfold`, with each run's simulated length typed in from its deck; they grow by up to 40% when eight runs share the machine, against one run alone. The logic benches run no ngspice deck and print no time.
+Four `.ci/run`s were made on clean clones (HOME empty, CI=true, a read-only copy of the shared folder beside them), with 8 cores. The CPU minutes are the analysis times that each ngspice run prints, tabulated by `python3 -m cedfold.cpu_table build/signoff/cedfold`. They are not a fair measure of the work: `dc_levels` ran the same 25 decks with the same codes in the runs of commits ccd32c3 and 285e34d and took 153.2 and 190.6 CPU minutes. The logic benches run no ngspice deck and print no time.
 
-| | commit e476b85 | commit dde8ae4 |
-|---|---|---|
-| Changes against the other | | CLKB held still in the held-sample deck, `dc_levels` allowed a 0.2 ns step, `dac_settle` a 0.1 ns step |
-| `make check`, wall time | 4268 s (71.1 min) | about 3540 s (59 min) to its failure, by the report's time |
-| Sign-off rows, wall time | 3422 s | 2854 s |
-| Planted faults, wall time | 784 s | 620 s |
-| CPU minutes in all | 457.9 | 380.3 |
-| Verdict | SIGNOFF OPEN, exit 0 | SIGNOFF FAIL, exit 2: `model_agreement` 4.05 dB at sf_hot |
+| | commit e476b85 | commit dde8ae4 | commit ccd32c3 | commit 285e34d (final) |
+|---|---|---|---|---|
+| Changes against the column before | | CLKB held still in the held-sample deck, `dc_levels` allowed a 0.2 ns step, `dac_settle` a 0.1 ns step | CLKB toggling again; the sequencer model's 300 ps delay, `xtrtol` of 10 in `dc_levels` and 14 in `wake`, `late_decision`, `runt`, `pd_current` and `power`, a 0.2 ns step in `wake`, the comparator deck's 100 ps step and noise deck | the switch fit's own deck at reltol 1e-5 with CLKB at rest, eight samples after three warm-up frames |
+| `.ci/run`, wall time | not taken apart from `make check` | not taken | 4247 s (70.8 min) | 3854 s (64.2 min) |
+| `make check`, wall time | 4268 s (71.1 min) | about 3540 s (59 min) to its failure | 4244 s | 3849 s |
+| Sign-off rows, wall time | 3422 s | 2854 s | 3121 s | 3176 s |
+| Planted faults, wall time | 784 s | 620 s | 1067 s, with scratch runs of the fit deck sharing the machine | 607 s |
+| CPU minutes in all | 457.9 | 380.3 | 422.2 | 424.8 |
+| Verdict | SIGNOFF OPEN, exit 0 | SIGNOFF FAIL: `model_agreement` 4.05 dB at sf_hot | SIGNOFF OPEN, exit 0 | SIGNOFF OPEN, exit 0 |
 
-The run of commit e476b85, by bench:
+By bench (runs; simulated length a run; CPU minutes):
 
-| Bench | Runs | Simulated a run | CPU minutes |
-|---|---|---|---|
-| fault cdac_array_column_group: model | 5 | as `model` | 12.8 |
-| fault clkgen_double_ckp_pulldown: skew | 5 | 80 ns | 1.4 |
-| fault clkgen_weak_ckp_driver: skew | 5 | 80 ns | 1.4 |
-| fault sampling_core_long_ckp_route: skew | 5 | 80 ns | 1.7 |
-| fault sequencer_short_wake: logic_bench | 1 | logic simulation | not printed |
-| cdac_cap | 1 | one AC point | 0.0 |
-| cmbuf_loop | 5 | AC sweep | 0.0 |
-| cmbuf_op | 5 | operating point and 1.2 us | 0.0 |
-| convert | 1 | 4.33 us | 27.8 |
-| dac_settle | 5 | 0.16 us | 12.0 |
-| dc_levels | 25 | 1.194 us | 182.4 |
-| hv_stress | 5 | 80 ns | 1.1 |
-| late_decision | 5 | 10 x 58.9 ns | 22.4 |
-| logic_bench | 1 | logic simulation | not printed |
-| logic_flow | 1 | OpenROAD flow | not printed |
-| logic_reset | 1 | logic simulation | not printed |
-| model | 25 | 1.21 us held, 0.35 us comparator, AC | 82.2 |
-| pd_current | 5 | 0.26 us | 1.4 |
-| power | 1 | 0.395 us | 3.1 |
-| runt | 5 | 12 x 52.4 ns | 11.7 |
-| skew | 25 | 80 ns | 6.2 |
-| thd | 5 | 1.21 us and 4.21 us held | 55.8 |
-| wake | 5 | 1.322 us | 34.5 |
-| all that printed a time | 147 | | 457.9 |
+| Bench | Runs | Simulated a run | e476b85 | ccd32c3 | 285e34d |
+|---|---|---|---|---|---|
+| fault cdac_array_column_group: model | 5 | as `model` | 12.8 | 17.4 | 9.8 |
+| fault clkgen_double_ckp_pulldown: skew | 5 | 80 ns | 1.4 | 1.4 | 1.1 |
+| fault clkgen_weak_ckp_driver: skew | 5 | 80 ns | 1.4 | 1.3 | 1.0 |
+| fault sampling_core_long_ckp_route: skew | 5 | 80 ns | 1.7 | 1.6 | 1.1 |
+| fault sequencer_short_wake: logic_bench | 1 | logic simulation | not printed | not printed | not printed |
+| cdac_cap, cmbuf_loop, cmbuf_op | 1, 5, 5 | AC, operating point and 1.2 us | 0.0 | 0.0 | 0.0 |
+| convert | 1 | 4.33 us | 27.8 | 28.2 | 33.2 |
+| dac_settle | 5 | 0.16 us | 12.0 (10 ps step) | 2.6 | 1.9 |
+| dc_levels | 25 | 1.194 us | 182.4 (0.1 ns step) | 153.2 | 190.6 |
+| hv_stress | 5 | 80 ns | 1.1 | 1.5 | 1.2 |
+| late_decision | 5 | 10 x 58.9 ns | 22.4 | 18.3 | 14.5 |
+| model | 25 | held fit (1.21 us, then 0.65 us at reltol 1e-5), 0.35 us comparator, AC | 82.2 | 80.2 | 63.9 |
+| pd_current | 5 | 0.26 us | 1.4 | 1.7 | 1.3 |
+| power | 1 | 0.395 us | 3.1 | 2.4 | 1.6 |
+| runt | 5 | 12 x 52.4 ns | 11.7 | 11.5 | 7.7 |
+| skew | 25 | 80 ns | 6.2 | 6.7 | 7.6 |
+| thd | 5 | held fit as `model`, and 4.21 us | 55.8 | 63.4 | 63.7 |
+| wake | 5 | 1.322 us | 34.5 | 30.9 | 24.7 |
+| all that printed a time | 147 | | 457.9 | 422.2 | 424.8 |
 
-In the run of commit dde8ae4, `dc_levels` took 165.5 CPU minutes with the 0.2 ns step and gave the same codes in 24 of its 25 runs, one code 1 LSB apart in the other (ss_cold), and the same worst level errors. `dac_settle` took 2.0 CPU minutes against 12.0, with residues within 0.003 LSB. `thd` and `model` took 43.3 and 57.8 CPU minutes with CLKB held still, against 55.8 and 82.2, but the model's agreement moved (error-and-noise model, below), so the final commit keeps CLKB toggling and takes only the two step changes. It was not run as a whole. Its benches are those of the two runs above, about 430 CPU minutes and 67 minutes of wall time on 8 cores by the tables, against the 60 minutes and 400 CPU minutes that the sign-off must fit.
-
-The rest of the cost is the 20 seeds of `dc_levels` (about 7 CPU minutes each with eight runs sharing the machine) and of `model`, `thd` (64 held samples and a 16-sample fit at five corners), `wake` and `convert`. The planted faults run after every row, on two cores at a time, so the model's fault (five `model` runs) sets their wall time.
+The final run took 64.2 minutes and 424.8 CPU minutes against the 60 minutes and 400 CPU minutes that the sign-off must fit, so the budget is still missed, by 7% and 6%. What was taken cut about 20% of the model's runs and of the planted faults' wall time (784 to 607 s) and 10 to 18% of the converter decks' Newton iterations, but the measured CPU time of the same decks varies by up to 24% between runs, and `dc_levels` (25 runs of the whole converter) is still 45% of the whole. The cuts left are: `xtrtol=10` in `convert` (the same codes as 7 with the 300 ps delay); the first frame of `dc_levels` carrying a level, with its sampling edges 3 tbit later, which saves 4% of it; and, at a cost, a tolerance that `dc_levels` can take beyond 10 with a reference run at reltol 1e-5 for each moved code. A `xtrtol=14` in `dc_levels` moved a code in 4 of 20 seeds, and the one checked moved away from the finer run.
 
 ### Skew and held-sample THD, extracted against schematic
 
@@ -342,21 +336,21 @@ An earlier run on the schematic core, before the CKP chain was trimmed for the d
 
 ### Error-and-noise model
 
-`model` and `thd` are command benches (`cedfold/model_bench.py`) that simulate the sample's own netlists through the decks in `benches/model/`. Both fit the switch on 16 held samples of a 68.25 MHz tone at -1 dBFS on the whole converter core, with the comparator idle and four frames of warm-up, each read 4.75 ns after its sampling edge. The held samples are fitted to a third-order polynomial of input level and slope. `model` adds an AC run of the CDAC that reads each bus's capacitance to both top plates, and the comparator's offset on a 1 mV-a-period ramp with the `.noise` estimate of its integration phase, and converts 4096 points of a -1 dBFS tone of 18169 cycles (`cedfold/model.py`). `thd` adds 64 held samples of the 70.75 MHz tone (283 cycles) on the transistors, read at the same instant, and compares their THD with the model's for the same 64 edges.
+`model` and `thd` are command benches (`cedfold/model_bench.py`) that simulate the sample's own netlists through the decks in `benches/model/`. Both fit the switch on 8 held samples of a 68.25 MHz tone at -1 dBFS on the whole converter core, with the comparator idle and three frames of warm-up, each read 4.75 ns after its sampling edge, in a deck of their own at reltol 1e-5 (below). The held samples are fitted to a third-order polynomial of input level and slope (seven terms, so eight samples leave one degree of freedom and the fit's rms says little). `model` adds an AC run of the CDAC that reads each bus's capacitance to both top plates, and the comparator's offset on a 1 mV-a-period ramp with the `.noise` estimate of its integration phase in a deck of its own, and converts 4096 points of a -1 dBFS tone of 18169 cycles (`cedfold/model.py`). `thd` adds 64 held samples of the 70.75 MHz tone (283 cycles) on the transistors, read at the same instant, and compares their THD with the model's for the same 64 edges.
 
-Figures from the final run (simulation budget, above):
+Figures from the `.ci/run` of commit 285e34d (simulation budget, above):
 
-| Corner | SNDR, model (dB) | Held THD at 70.75 MHz, transistors / model (dBc) | Agreement (dB) | Fit rms (mV) | Comparator noise, estimate (uV) |
+| Corner | SNDR, model (dB) | Held THD at 70.75 MHz, transistors / model (dBc) | Agreement (dB) | Fit rms, one spare degree of freedom (mV) | Comparator noise, estimate (uV) |
 |---|---|---|---|---|---|
-| tt | 46.58 | -69.21 / -69.87 | 0.66 | 0.026 | 318 |
-| ss_cold | 46.96 | -65.69 / -68.39 | 2.69 | 0.080 | 225 |
-| ff_hot | 46.12 | -75.94 / -77.05 | 1.11 | 0.008 | 447 |
-| sf_hot | 46.26 | -70.56 / -70.30 | 0.26 | 0.068 | 420 |
-| fs_cold | 46.60 | -67.77 / -67.62 | 0.15 | 0.049 | 260 |
+| tt | 46.50 | -69.21 / -69.46 | 0.25 | 0.003 | 318 |
+| ss_cold | 46.95 | -65.69 / -66.91 | 1.22 | 0.002 | 225 |
+| ff_hot | 46.12 | -75.94 / -73.56 | 2.38 | 0.004 | 447 |
+| sf_hot | 46.42 | -70.56 / -69.09 | 1.47 | 0.005 | 420 |
+| fs_cold | 46.71 | -67.77 / -66.40 | 1.37 | 0.004 | 260 |
 
-These are from the `.ci/run` of commit e476b85, whose held-sample decks the final commit keeps. Over the 20 seeds the model reads 46.19 to 47.05 dB. The comparator's noise estimate exceeds its 0.40 mV design budget at ff_hot and sf_hot; the model carries it. The stretch row of 47 dB is missed at every corner, most by the weights of groups 6 and 2 (top-plate capacitance, above).
+Over the 20 seeds the model reads 46.22 to 47.10 dB. The comparator's noise estimate exceeds its 0.40 mV design budget at ff_hot and sf_hot; the model carries it. The stretch row of 47 dB is missed at every corner, most by the weights of groups 6 and 2 (top-plate capacitance, above).
 
-The agreement is thin at ss_cold (2.69 dB against 3 dB), where the held samples are still moving by 0.12 mV in the 0.5 ns before the read and the fit leaves 0.08 mV rms. It also moves by several dB with the simulation's step pattern: the same benches with CLKB held still in the held-sample deck (commit dde8ae4) read 0.70 dB at ss_cold and 4.05 dB at sf_hot, and with KLU and `trtol=14` 0.80 dB at ss_cold, each the transistors' THD and the model's moving apart by up to 2.6 dB. The held decks keep CLKB toggling, as in the converter.
+With the former fit (sixteen samples at reltol 1e-4 with CLKB toggling, the `.ci/run` of commit e476b85) the agreement was thin at ss_cold (2.69 dB against 3 dB), where the held samples are still moving by 0.12 mV in the 0.5 ns before the read and the fit left 0.08 mV rms. It also moved by several dB with the simulation's step pattern: the same benches with CLKB held still in the held-sample deck (commit dde8ae4) read 0.70 dB at ss_cold and 4.05 dB at sf_hot, and with KLU and `trtol=14` 0.80 dB at ss_cold, each the transistors' THD and the model's moving apart by up to 2.6 dB. 
 
 The scatter is the held decks' numerical error. These runs took the decks of the `.ci/run` of commit e476b85 at ss_cold and sf_hot and changed only the tolerances and CLKB (the second column compares each with the first run of its corner):
 
@@ -369,7 +363,7 @@ The scatter is the held decks' numerical error. These runs took the decks of the
 | reltol 1e-5, `trtol=30`, CLKB at rest | 0.59 mV at most, 0.36 mV rms (against the second row) | 0.031 | 14,331 |
 | reltol 1e-5, `trtol=70`, CLKB at rest | 1.48 mV at most, 0.92 mV rms (against the second row) | 0.079 | 11,956 |
 
-So the error follows the truncation tolerance (reltol times trtol), not the Newton tolerance: reltol 1e-5 with a trtol ten times larger is as far off as reltol 1e-4. With reltol 1e-5 and CLKB at rest, the 64-sample THD and the model fitted on its own run agree to 0.59 dB at ss_cold (-66.20 against -66.79 dBc) and 0.06 dB at sf_hot (-68.87 against -68.93 dBc), against 2.69 and 0.26 dB in use. The mending is to run the held decks at reltol 1e-5, where CLKB can rest while the sample is held unread, which costs a third more timepoints than the decks in use (20,462 against 15,429 for the fit at ss_cold); the sign-off's budget cannot take it yet (simulation budget, below).
+So the error follows the truncation tolerance (reltol times trtol), not the Newton tolerance: reltol 1e-5 with a trtol ten times larger is as far off as reltol 1e-4. With reltol 1e-5 and CLKB at rest, the 64-sample THD and the model fitted on its own run agree to 0.59 dB at ss_cold (-66.20 against -66.79 dBc) and 0.06 dB at sf_hot (-68.87 against -68.93 dBc), against 2.69 and 0.26 dB in use. The switch fit now runs that way, at reltol 1e-5 with CLKB at rest, and fits eight samples after three warm-up frames: at reltol 1e-5 the third frame sat 22 to 57 uV off the sixteen-sample fit at ss_cold and sf_hot and the fourth 5 to 13 uV, and eight samples moved the model's 64-sample THD by at most 0.16 dB against sixteen (refitting the same runs). Its deck costs 27% fewer timepoints than the sixteen-sample deck at 1e-4. The 64-sample deck keeps CLKB toggling at reltol 1e-4, because at 1e-5 it would cost a third more, so the transistors' side of the agreement keeps its numerical scatter of about 2 dB: its THD at ss_cold and sf_hot reads -65.69 and -70.56 dBc against -66.20 and -68.87 dBc at 1e-5. With the new fit and those 64-sample runs, scratch runs of the fit deck at the five corners (the headers of the `.ci/run` of commit ccd32c3) gave agreements of 0.25 (tt), 1.22 (ss_cold), 2.38 (ff_hot), 1.47 (sf_hot) and 1.37 dB (fs_cold). At ff_hot the model now reads -73.56 dBc against -75.94 dBc from the transistors; the former fit at 1e-4 read -77.05 dBc there.
 
 ### Sequencer through the stock flow
 
