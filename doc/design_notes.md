@@ -259,7 +259,7 @@ Full-length runs against the `.ci/run`s of commits e476b85 and dde8ae4 (the sett
 | `pd_current`, `power` | `xtrtol=14`, model delay 300 ps | five corners, tt | power-down current within 0.006 uA, power 0.80196 against 0.80193 mW |
 | `model`'s comparator deck | 100 ps step limit, noise copy in a deck of its own | five corners, 20 seeds | offset identical in 24 of 25 runs and 1 mV (the ramp's step) lower in seed 5, integration time within 0.9 ps, noise identical at the corners and within 5.4 uV (1.7%) at the seeds, where the noise copy now draws the mismatch that the offset deck's comparator draws |
 
-Taken: the sequencer model's delay of 300 ps in every converter deck; `xtrtol=14` in `wake`, `late_decision`, `runt`, `pd_current` and `power`, and a 0.2 ns step limit in `wake`; `xtrtol=10` in `dc_levels`; the comparator deck's 100 ps step limit and its noise copy in `benches/model/comparator_noise.sp`. Not taken: `xtrtol=14` in `dc_levels`, which moved codes beyond the review's bar (at most one code 1 LSB apart in a run with the worst level error within 0.05 LSB) and, in the one seed checked, away from a run at reltol 1e-5, and any change to `convert`'s tolerance: the runs with 14 moved four or five codes, beyond the bar. With the 300 ps delay, 10 gave `convert` the same codes as 7, so it can take 10 next. The held-sample decks are unchanged (error-and-noise model, above).
+Taken: the sequencer model's delay of 300 ps in every converter deck; `xtrtol=14` in `wake`, `late_decision`, `runt`, `pd_current` and `power`, and a 0.2 ns step limit in `wake`; `xtrtol=10` in `dc_levels`; the comparator deck's 100 ps step limit and its noise copy in `benches/model/comparator_noise.sp`. Not taken: `xtrtol=14` in `dc_levels`, which moved codes beyond the review's bar (at most one code 1 LSB apart in a run with the worst level error within 0.05 LSB) and, in the one seed checked, away from a run at reltol 1e-5, and any change to `convert`'s tolerance: the runs with 14 moved four or five codes, beyond the bar. With the 300 ps delay, 10 gave `convert` the same codes as 7, so it can take 10 next. The 64-sample held deck is unchanged; the switch fit's own deck moved to reltol 1e-5 with eight samples in the commit after these runs (error-and-noise model, above).
 
 #### CPU time of the CI runs
 
