@@ -37,7 +37,7 @@ SOURCE_AMPLITUDE = 0.535
 SOURCE_PHASE = math.radians(17)
 
 # Switch fit tone, apart from the tone that thd checks, run at reltol 1e-5 with
-# CLKB at rest while the sample is held unread (benches/model/held_fit.sp). At the
+# CLKB at rest while the sample is held unread (clkb_rest in benches/model/held.sp). At the
 # sign-off's 1e-4 a held value carried up to 1.5 mV of error against 1e-5, up to
 # 0.3 mV of it following the step pattern, which moved the fit's cubic terms and
 # the model's THD by up to 2.5 dB (design notes, error-and-noise model). At 1e-5
@@ -152,14 +152,15 @@ def read_held(table, frequency, records, vdd, warm_up=WARM_UP_FRAMES):
     return HeldRecord(level, slope, held, float(np.max(np.abs(held - earlier)) * 1e3), float(np.mean(step) * 1e3))
 
 
-def held_record(folder, frequency, records, vdd, template="held.sp", warm_up=WARM_UP_FRAMES, options=None):
-    simulate(template, folder, {"fin": f"{frequency:.10g}", "warmup": warm_up, "records": records}, options=options)
+def held_record(folder, frequency, records, vdd, warm_up=WARM_UP_FRAMES, clkb_rest=0, options=None):
+    parameters = {"fin": f"{frequency:.10g}", "warmup": warm_up, "records": records, "clkb_rest": clkb_rest}
+    simulate("held.sp", folder, parameters, options=options)
     return read_held(read_table(folder / "held.txt"), frequency, records, vdd, warm_up)
 
 
 def fit_switch(folder, vdd):
     """The switch's held-sample fit from its own run of the fit tone, and the fit's rms error."""
-    record = held_record(folder, FIT_FREQUENCY, FIT_RECORDS, vdd, "held_fit.sp", FIT_WARM_UP_FRAMES, FIT_OPTIONS)
+    record = held_record(folder, FIT_FREQUENCY, FIT_RECORDS, vdd, FIT_WARM_UP_FRAMES, 1, FIT_OPTIONS)
     coefficients, fit_rms = model.fit_held(record.level, record.slope, record.held, SOURCE_AMPLITUDE, FIT_FREQUENCY)
     switch = model.Switch(tuple(float(value) for value in coefficients), SOURCE_AMPLITUDE, FIT_FREQUENCY)
     return switch, fit_rms

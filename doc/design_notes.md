@@ -94,7 +94,7 @@ Each failure met while designing is kept here with its cause and fix, block by b
 | The model's SNDR is 2.5 dB below that of ideal groups at tt (46.5 against 48.6 dB with the same switch, noise and offset). | The extracted group 2 carries 2.11 units against 2 (0.11 units is 0.22 LSB), and group 6 31.84 units against 32. Group 2 alone costs 1.7 dB, group 6 0.8 dB. A bus's coupling to the top plate adds to its group's weight. | Not mended. The row `sndr` is met at every corner with 2.2 dB or more to spare, and the stretch row of 47 dB is missed at every corner (46.2 to 46.7 dB). Shortening group 2's bus run beside the top-plate strips is the next step. |
 | The model's agreement with the transistors compared unlike figures: `thd` read its 64 samples at 2.6 ns, before the gain groups' return at ss_cold and during it at sf_hot, the model read at 4.5 ns (4.1 and 4.6 dB apart), and `model_check` compared 16 samples at 71 MHz, where harmonics 2 to 9 fold onto every bin but DC and the tone. | Two benches with two read instants, and a check tone with too few points. | `thd` is a command bench that runs the 64-point transistor deck and the model, whose switch is fitted on 16 held samples at 68.25 MHz after four warm-up frames. Every held sample is read 4.75 ns after the sampling edge, where the gain groups' return moves it by at most 0.027 mV at ss_cold and sf_hot and the first comparison has not begun. `model_check` is gone. |
 | With CLKB held still in the held-sample deck, which took 22% off `thd` and 30% off `model`, `model_agreement` read 4.05 dB at sf_hot against 3 dB (`.ci/run` of commit dde8ae4), and 0.70 dB at ss_cold against 2.69 dB with CLKB toggling. | The comparator is idle in the held deck, so CLKB reaches only its clock gate, yet the held values moved by up to 0.2 mV at tt, in a pattern that does not follow the input, and the transistors' and the model's THD moved apart by up to 2.6 dB. Not separated by a run. | CLKB toggles again, as in the converter (error-and-noise model, below). |
-| With CLKB at rest in the held deck from just after the read until a period before the next tracking phase (16 of its 24 edges a frame, 21% of the fit deck's timepoints at tt), `model_agreement` read 4.88 dB at ss_cold, and held values moved by up to 0.33 mV (`signoff sim` of `thd` at four corners). | The numerical error of the held decks. At reltol 1e-4 a held value carries up to 1.5 mV of error against the same deck at reltol 1e-5, most of it a gain and delay that the fit takes out, and up to 0.3 mV that follows the step pattern, so any change of the step pattern moves the 16-point fit's cubic terms and the model's THD by up to 2.5 dB. At reltol 1e-5 the same rest of CLKB moved no held value by more than 25 uV (error-and-noise model, below). | The switch fit's own deck (`benches/model/held_fit.sp`) runs at reltol 1e-5 with CLKB at rest while the sample is held unread, and the fit takes eight samples after three warm-up frames instead of sixteen after four, which costs 27% fewer timepoints than the deck before. The 64-sample deck keeps CLKB toggling and reltol 1e-4, whose cost at 1e-5 the budget cannot take (error-and-noise model, below). |
+| With CLKB at rest in the held deck from just after the read until a period before the next tracking phase (16 of its 24 edges a frame, 21% of the fit deck's timepoints at tt), `model_agreement` read 4.88 dB at ss_cold, and held values moved by up to 0.33 mV (`signoff sim` of `thd` at four corners). | The numerical error of the held decks. At reltol 1e-4 a held value carries up to 1.5 mV of error against the same deck at reltol 1e-5, most of it a gain and delay that the fit takes out, and up to 0.3 mV that follows the step pattern, so any change of the step pattern moves the 16-point fit's cubic terms and the model's THD by up to 2.5 dB. At reltol 1e-5 the same rest of CLKB moved no held value by more than 25 uV (error-and-noise model, below). | The switch fit runs the held deck (`benches/model/held.sp`, with `clkb_rest=1`) at reltol 1e-5 with CLKB at rest while the sample is held unread, and the fit takes eight samples after three warm-up frames instead of sixteen after four, which costs 27% fewer timepoints than the deck before. The 64-sample deck keeps CLKB toggling and reltol 1e-4, whose cost at 1e-5 the budget cannot take (error-and-noise model, below). |
 | The held deck's operating point failed at sf_hot with KLU ('Transient op failed'). | TRK started low, so the top plates floated at the operating point, and KLU found no solution where the sparse solver did. | The held deck starts with TRK high, so the top plates are tied to the input at the operating point. |
 | The switches track for about 5.5 ns at sf_hot and 8 to 10 ns at the other corners, against the architecture's 10 ns. | The level shifter's tracking edge is slow on purpose (its request inverter and tracking pull-down were made weak against the keepers, clock generator above), and at sf_hot its pull-down, a slow lv-driven NMOS at 125 C, flips the latch about 10 ns after TRK rises (level_hold falls over 4 ns, and CKN rises 11.8 ns into the frame). | Not mended yet. Every row holds at sf_hot (held-sample THD -64.2 dBc at the former 2.6 ns read and -69.0 dBc settled, SNDR of the model 46.2 dB), and the open item `track_window` in `signoff/pending` carries the figure. Moving TRK 53 ps earlier (0.9 to 0.847 ns) moved the sampling instant at sf_hot by about 2 ps (held samples shift by 0.49 mV rms, correlated with the input's slope), a delay that no distortion figure shows. |
 
@@ -259,7 +259,7 @@ Full-length runs against the `.ci/run`s of commits e476b85 and dde8ae4 (the sett
 | `pd_current`, `power` | `xtrtol=14`, model delay 300 ps | five corners, tt | power-down current within 0.006 uA, power 0.80196 against 0.80193 mW |
 | `model`'s comparator deck | 100 ps step limit, noise copy in a deck of its own | five corners, 20 seeds | offset identical in 24 of 25 runs and 1 mV (the ramp's step) lower in seed 5, integration time within 0.9 ps, noise identical at the corners and within 5.4 uV (1.7%) at the seeds, where the noise copy now draws the mismatch that the offset deck's comparator draws |
 
-Taken: the sequencer model's delay of 300 ps in every converter deck; `xtrtol=14` in `wake`, `late_decision`, `runt`, `pd_current` and `power`, and a 0.2 ns step limit in `wake`; `xtrtol=10` in `dc_levels`; the comparator deck's 100 ps step limit and its noise copy in `benches/model/comparator_noise.sp`. Not taken: `xtrtol=14` in `dc_levels`, which moved codes beyond the review's bar (at most one code 1 LSB apart in a run with the worst level error within 0.05 LSB) and, in the one seed checked, away from a run at reltol 1e-5, and any change to `convert`'s tolerance: the runs with 14 moved four or five codes, beyond the bar. With the 300 ps delay, 10 gave `convert` the same codes as 7, so it can take 10 next. The 64-sample held deck is unchanged; the switch fit's own deck moved to reltol 1e-5 with eight samples in the commit after these runs (error-and-noise model, above).
+Taken: the sequencer model's delay of 300 ps in every converter deck; `xtrtol=14` in `wake`, `late_decision`, `runt`, `pd_current` and `power`, and a 0.2 ns step limit in `wake`; `xtrtol=10` in `dc_levels`; the comparator deck's 100 ps step limit and its noise copy in `benches/model/comparator_noise.sp`. Not taken: `xtrtol=14` in `dc_levels`, which moved codes beyond the review's bar (at most one code 1 LSB apart in a run with the worst level error within 0.05 LSB) and, in the one seed checked, away from a run at reltol 1e-5, and any change to `convert`'s tolerance: the runs with 14 moved four or five codes, beyond the bar. With the 300 ps delay, 10 gave `convert` the same codes as 7, so it can take 10 next. The 64-sample held deck is unchanged; the switch fit moved to reltol 1e-5 with eight samples in the commit after these runs (error-and-noise model, above).
 
 #### CPU time of the CI runs
 
@@ -267,7 +267,7 @@ Four `.ci/run`s were made on clean clones (HOME empty, CI=true, a read-only copy
 
 | | commit e476b85 | commit dde8ae4 | commit ccd32c3 | commit 285e34d (final) |
 |---|---|---|---|---|
-| Changes against the column before | | CLKB held still in the held-sample deck, `dc_levels` allowed a 0.2 ns step, `dac_settle` a 0.1 ns step | CLKB toggling again; the sequencer model's 300 ps delay, `xtrtol` of 10 in `dc_levels` and 14 in `wake`, `late_decision`, `runt`, `pd_current` and `power`, a 0.2 ns step in `wake`, the comparator deck's 100 ps step and noise deck | the switch fit's own deck at reltol 1e-5 with CLKB at rest, eight samples after three warm-up frames |
+| Changes against the column before | | CLKB held still in the held-sample deck, `dc_levels` allowed a 0.2 ns step, `dac_settle` a 0.1 ns step | CLKB toggling again; the sequencer model's 300 ps delay, `xtrtol` of 10 in `dc_levels` and 14 in `wake`, `late_decision`, `runt`, `pd_current` and `power`, a 0.2 ns step in `wake`, the comparator deck's 100 ps step and noise deck | the switch fit at reltol 1e-5 with CLKB at rest, eight samples after three warm-up frames |
 | `.ci/run`, wall time | not taken apart from `make check` | not taken | 4247 s (70.8 min) | 3854 s (64.2 min) |
 | `make check`, wall time | 4268 s (71.1 min) | about 3540 s (59 min) to its failure | 4244 s | 3849 s |
 | Sign-off rows, wall time | 3422 s | 2854 s | 3121 s | 3176 s |
@@ -336,7 +336,7 @@ An earlier run on the schematic core, before the CKP chain was trimmed for the d
 
 ### Error-and-noise model
 
-`model` and `thd` are command benches (`cedfold/model_bench.py`) that simulate the sample's own netlists through the decks in `benches/model/`. Both fit the switch on 8 held samples of a 68.25 MHz tone at -1 dBFS on the whole converter core, with the comparator idle and three frames of warm-up, each read 4.75 ns after its sampling edge, in a deck of their own at reltol 1e-5 (below). The held samples are fitted to a third-order polynomial of input level and slope (seven terms, so eight samples leave one degree of freedom and the fit's rms says little). `model` adds an AC run of the CDAC that reads each bus's capacitance to both top plates, and the comparator's offset on a 1 mV-a-period ramp with the `.noise` estimate of its integration phase in a deck of its own, and converts 4096 points of a -1 dBFS tone of 18169 cycles (`cedfold/model.py`). `thd` adds 64 held samples of the 70.75 MHz tone (283 cycles) on the transistors, read at the same instant, and compares their THD with the model's for the same 64 edges.
+`model` and `thd` are command benches (`cedfold/model_bench.py`) that simulate the sample's own netlists through the decks in `benches/model/`. Both fit the switch on 8 held samples of a 68.25 MHz tone at -1 dBFS on the whole converter core, with the comparator idle and three frames of warm-up, each read 4.75 ns after its sampling edge, at reltol 1e-5 with CLKB at rest while the sample is held unread (below). The held samples are fitted to a third-order polynomial of input level and slope (seven terms, so eight samples leave one degree of freedom and the fit's rms says little). `model` adds an AC run of the CDAC that reads each bus's capacitance to both top plates, and the comparator's offset on a 1 mV-a-period ramp with the `.noise` estimate of its integration phase in a deck of its own, and converts 4096 points of a -1 dBFS tone of 18169 cycles (`cedfold/model.py`). `thd` adds 64 held samples of the 70.75 MHz tone (283 cycles) on the transistors, read at the same instant, and compares their THD with the model's for the same 64 edges.
 
 Figures from the `.ci/run` of commit 285e34d (simulation budget, above):
 
