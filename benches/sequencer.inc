@@ -21,10 +21,10 @@ Alogic [state6_d state5_d state4_d state3_d state2_d state1_d state0_d decp_d pd
 + rst_n_d en6_d en5_d en4_d en3_d en2_d en1_d en0_d] logic_model
 * The model's outputs come 300 ps after its input, longer than any step that a
 * converter deck allows (0.2 ns at most), so d_cosim posts each output ahead of
-* the simulation instead of cutting back a step that has passed it. With 10 ps it
-* cut steps back, and in 2 of 20 seeds of dc_levels with xtrtol=14 a cut landed a
-* hair after the last accepted point and ngspice stopped with 'timestep too
-* small' (a step of 2.5e-22 s); with 300 ps both ran through.
+* the simulation instead of cutting back a step that has passed it. With 10 ps,
+* 2 of 20 seeds of dc_levels with xtrtol=14 stopped with 'timestep too small' (a
+* step of 2.5e-22 s, which fits such a cut landing just after the last accepted
+* point, not shown directly); with 300 ps both ran through.
 .model logic_model d_cosim (simulation="$ROOT/build/sar_cosim.so" delay=300p)
 
 * Restore rst, which leaves the model inverted so that it reads 1 at the operating point
