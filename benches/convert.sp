@@ -1,10 +1,10 @@
 Whole converter on a 70.75 MHz tone
 .include benches/converter.inc
-* Truncation tolerance of 7. With the sequencer model's 300 ps delay, 10 gave the
-* same 65 codes as 7, and both moved codes 18 and 47 by 1 LSB against 7 with the
-* former 10 ps delay; 14 with the former delay moved four or five (design notes,
-* simulation budget).
-.option xtrtol=7
+* Truncation tolerance of 10. With the sequencer model's 300 ps delay it gave the
+* same 65 codes as 7, and on a slice of dc_levels it took 10% of the Newton
+* iterations off 7. 14 moved four or five codes with the former 10 ps delay
+* (design notes, simulation budget).
+.option xtrtol=10
 
 * -1 dBFS, 283 cycles over 64 samples, 0.2675 V peak a side
 VINPS vinps 0 sin(0.6 0.2675 70.75meg 0 0 17)

@@ -8,8 +8,9 @@
 .include spice/adc_core.spice
 .include benches/sequencer.inc
 
-* timing: CLKB falls at k tbit, CLKS falls with it every 12th edge from 3 tbit
-.param tbit=5.208333n tframe={12*tbit} tsample={3*tbit+50p}
+* timing: CLKB falls at k tbit, CLKS falls with it every 12th edge from tfirst
+* A deck may set its own tfirst after this file.
+.param tbit=5.208333n tframe={12*tbit} tfirst={3*tbit}
 
 * supplies, each through 0.5 ohm
 VDDS vdds 0 {vdd}
@@ -30,7 +31,7 @@ RBIAS vbias ibias 1meg
 * clocks, 100 ps edges through 50 ohm
 VCLKB clkbs 0 pulse({vdd} 0 {tbit} 100p 100p {tbit/2-100p} {tbit})
 RCLKB clkbs clkb 50
-VCLKS clkss 0 pulse({vdd} 0 {3*tbit} 100p 100p {6*tbit-100p} {tframe})
+VCLKS clkss 0 pulse({vdd} 0 {tfirst} 100p 100p {6*tbit-100p} {tframe})
 RCLKS clkss clks 50
 
 * converter and its sequencer

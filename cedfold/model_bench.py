@@ -50,6 +50,11 @@ FIT_WARM_UP_FRAMES = 3
 FIT_RECORDS = 8
 FIT_OPTIONS = {"reltol": "1e-5"}
 
+# The fit's step may grow to 1 ns while the sample is held unread and CLKB rests.
+# At tt it took 9% of the Newton iterations off 0.2 ns, moved no held value by
+# more than 15 uV and the model's 64-sample THD by 0.12 dB (design notes).
+FIT_MAX_STEP = "1n"
+
 # thd tone, the one that convert converts (283 cycles over 64 points)
 THD_CYCLES = TONE_CYCLES
 THD_POINTS = TONE_POINTS
@@ -75,49 +80,62 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def write_deck(template, folder, parameters=None, options=None):
-    """The template with the sample's models and cells, project paths made absolute.
+def write_deck(lines, folder, options=None):
+    """A deck of the given lines after the sample's models and cells, written to run.sp in folder.
 
-    Options given here follow the sign-off's header, so they replace its values.
+    The first line is the title. Options given here follow the sign-off's header,
+    so they replace its values.
     """
-    lines = (DECKS / template).read_text().splitlines()
-    body = []
-    for line in lines[1:]:
-        line = re.sub(r"^\.include spice/", f".include {ROOT}/spice/", line)
-        for name, value in (parameters or {}).items():
-            if re.match(rf"^\.param {name}=", line):
-                line = f".param {name}={value}"
-        body.append(line)
     header = [lines[0], f".include {setting('SIGNOFF_HEADER')}", f".include {setting('SIGNOFF_NETLIST')}"]
     if options:
         header.append(".options " + " ".join(f"{name}={value}" for name, value in options.items()))
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
     deck = folder / "run.sp"
-    deck.write_text("\n".join(header + body) + "\n")
+    deck.write_text("\n".join(header + list(lines[1:])) + "\n")
     return deck
 
 
-def simulate(template, folder, parameters=None, expect=(), options=None):
+def template_lines(template, parameters=None):
+    """A deck of benches/model with project paths made absolute and its parameters set."""
+    lines = (DECKS / template).read_text().splitlines()
+    body = [lines[0]]
+    for line in lines[1:]:
+        line = re.sub(r"^\.include spice/", f".include {ROOT}/spice/", line)
+        for name, value in (parameters or {}).items():
+            if re.match(rf"^\.param {name}=", line):
+                line = f".param {name}={value}"
+        body.append(line)
+    return body
+
+
+def simulate_deck(lines, folder, name, expect=(), options=None):
     """Run one deck in its own folder; fail on any ngspice error or missing figure."""
-    deck = write_deck(template, folder, parameters, options)
-    print(f"model bench: simulating {template} in {folder.name}", flush=True)
+    deck = write_deck(lines, folder, options)
+    print(f"simulating {name} in {folder.name}", flush=True)
     with open(folder / "run.log", "w") as log:
         status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     text = (folder / "run.log").read_text()
     if status.returncode != 0:
-        raise MeasurementError(f"{template}: ngspice exited with {status.returncode} ({folder / 'run.log'})")
+        raise MeasurementError(f"{name}: ngspice exited with {status.returncode} ({folder / 'run.log'})")
     for line in text.splitlines():
         if re.search(r"\berror\b", line, flags=re.IGNORECASE) and "no error" not in line.lower():
-            raise MeasurementError(f"{template}: {line.strip()}")
-    printed = {name: float(value) for name, value in FIGURE.findall(text)}
-    missing = [name for name in expect if name not in printed]
+            raise MeasurementError(f"{name}: {line.strip()}")
+        if re.search(r"timestep too small", line, flags=re.IGNORECASE):
+            raise MeasurementError(f"{name}: {line.strip()}")
+    printed = {key: float(value) for key, value in FIGURE.findall(text)}
+    missing = [key for key in expect if key not in printed]
     if missing:
-        raise MeasurementError(f"{template}: no {', '.join(missing)} in {folder / 'run.log'}")
-    for name in expect:
-        if not math.isfinite(printed[name]):
-            raise MeasurementError(f"{template}: {name} = {printed[name]}")
+        raise MeasurementError(f"{name}: no {', '.join(missing)} in {folder / 'run.log'}")
+    for key in expect:
+        if not math.isfinite(printed[key]):
+            raise MeasurementError(f"{name}: {key} = {printed[key]}")
     return printed
+
+
+def simulate(template, folder, parameters=None, expect=(), options=None):
+    """Run one deck of benches/model in its own folder."""
+    return simulate_deck(template_lines(template, parameters), folder, template, expect, options)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -152,15 +170,16 @@ def read_held(table, frequency, records, vdd, warm_up=WARM_UP_FRAMES):
     return HeldRecord(level, slope, held, float(np.max(np.abs(held - earlier)) * 1e3), float(np.mean(step) * 1e3))
 
 
-def held_record(folder, frequency, records, vdd, warm_up=WARM_UP_FRAMES, clkb_rest=0, options=None):
-    parameters = {"fin": f"{frequency:.10g}", "warmup": warm_up, "records": records, "clkb_rest": clkb_rest}
+def held_record(folder, frequency, records, vdd, warm_up=WARM_UP_FRAMES, clkb_rest=0, options=None, max_step="0.2n"):
+    parameters = {"fin": f"{frequency:.10g}", "warmup": warm_up, "records": records, "clkb_rest": clkb_rest,
+                  "maxstep": max_step}
     simulate("held.sp", folder, parameters, options=options)
     return read_held(read_table(folder / "held.txt"), frequency, records, vdd, warm_up)
 
 
 def fit_switch(folder, vdd):
     """The switch's held-sample fit from its own run of the fit tone, and the fit's rms error."""
-    record = held_record(folder, FIT_FREQUENCY, FIT_RECORDS, vdd, FIT_WARM_UP_FRAMES, 1, FIT_OPTIONS)
+    record = held_record(folder, FIT_FREQUENCY, FIT_RECORDS, vdd, FIT_WARM_UP_FRAMES, 1, FIT_OPTIONS, FIT_MAX_STEP)
     coefficients, fit_rms = model.fit_held(record.level, record.slope, record.held, SOURCE_AMPLITUDE, FIT_FREQUENCY)
     switch = model.Switch(tuple(float(value) for value in coefficients), SOURCE_AMPLITUDE, FIT_FREQUENCY)
     return switch, fit_rms

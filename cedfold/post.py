@@ -55,14 +55,9 @@ def convert(table, vdd):
 
 
 def frame_levels(table, vdd):
-    """The source's level at each sampling edge after the first and the code that frame published, VALID or not.
-
-    The first frame is left out, because the switches first track only once the
-    sequencer has raised TRK and the level shifter has flipped, which at sf_hot
-    comes after the first sampling edge.
-    """
+    """The source's level at each sampling edge and the code that frame published, VALID or not."""
     time = column(table, "time")
-    edges = sampling_edges(time, column(table, "clks"), vdd)[1:]
+    edges = sampling_edges(time, column(table, "clks"), vdd)
     edges = edges[edges + PUBLISH_READ <= time[-1]]
     if edges.size == 0:
         raise MeasurementError("no frame was converted to its end")
@@ -70,20 +65,23 @@ def frame_levels(table, vdd):
     return volts, np.array(codes_at(table, vdd, edges + PUBLISH_READ), dtype=float)
 
 
-def dc_levels(table, vdd):
+def dc_levels(table, vdd, ends=True):
     """Worst code error of the sixteen DC levels after a gain and offset fit, and of the two end levels against it."""
     volts, codes = frame_levels(table, vdd)
     inner = np.abs(volts) < END_LEVEL - 0.01
     levels = np.unique(np.round(volts[inner], 4))
     if levels.size != 16:
         raise MeasurementError(f"{levels.size} distinct DC levels were converted where 16 are expected")
-    ends = volts[~inner]
-    if not (np.any(ends < 0) and np.any(ends > 0)):
+    outer = volts[~inner]
+    if ends and not (np.any(outer < 0) and np.any(outer > 0)):
         raise MeasurementError("a level near each end of full scale was not converted")
+    if not ends and outer.size:
+        raise MeasurementError("an end level was converted in a run that should stop after the sixteen levels")
     result = dcfit.fit(volts[inner], codes[inner])
     figures = {key: result[key] for key in ("max_err_lsb", "offset_lsb", "gain_err_pct")}
-    line = np.polyfit(ideal_code(volts[inner]), codes[inner], 1)
-    figures["end_err_lsb"] = float(np.max(np.abs(codes[~inner] - np.polyval(line, ideal_code(ends)))))
+    if ends:
+        line = np.polyfit(ideal_code(volts[inner]), codes[inner], 1)
+        figures["end_err_lsb"] = float(np.max(np.abs(codes[~inner] - np.polyval(line, ideal_code(outer)))))
     return figures
 
 
@@ -101,8 +99,7 @@ def wake_up(table, vdd):
     return figures
 
 
-BENCHES = {"convert": (convert, "codes.txt"), "dc_levels": (dc_levels, "codes.txt"),
-           "wake": (wake_up, "codes.txt")}
+BENCHES = {"convert": (convert, "codes.txt"), "wake": (wake_up, "codes.txt")}
 
 
 def main(arguments):

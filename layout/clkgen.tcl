@@ -4,8 +4,8 @@ cellname create clkgen
 load clkgen
 box 0 0 0 0
 
-# CKP driver fingers, 6 um each
-set ckp_driver_fingers 12
+# CKP driver fingers, 12 um each
+set ckp_driver_fingers 6
 
 proc rect {layer x1 y1 x2 y2} {
     box [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
@@ -24,9 +24,11 @@ proc via {layer x y} {
 }
 
 # Devices: model, finger width, length, fingers, drain, gate, source
-# Wide devices are split into fingers under 6 um. Series and parallel lv
-# gates are single devices, each in its own ring, so that every gate has a
-# column of its own for its via.
+# Fingers are at most 18 um wide, because each gate is contacted at one end.
+# XN3_N keeps its 5 um fingers, because wider ones raise the CKN overshoot
+# above VDDH by 3 to 5 mV and move the skew by up to 3 ps.
+# Series and parallel lv gates are single devices, each in its own ring, so
+# that every gate has a column of its own for its via.
 set devices [list \
     XPDI_P lv_pmos 0.6 0.13 1 pd_bar PD VDD \
     XPDI_N lv_nmos 0.3 0.13 1 pd_bar PD VSS \
@@ -46,28 +48,28 @@ set devices [list \
     XSMPB_N lv_nmos 0.3 0.13 1 smp_bar smp_early VSS \
     XSMPI_P lv_pmos 2 0.13 1 SMP smp_bar VDD \
     XSMPI_N lv_nmos 2 0.13 1 SMP smp_bar VSS \
-    XSEN_P hv_pmos 4 0.5 4 ckn_sense_bar CKN VDD \
+    XSEN_P hv_pmos 16 0.5 1 ckn_sense_bar CKN VDD \
     XSEN_N hv_nmos 0.5 0.6 1 ckn_sense_bar CKN VSS \
     XLSN_T hv_nmos 4 0.45 1 level_track request_bar VSS \
     XLSN_H hv_nmos 1.5 0.45 1 level_hold request VSS \
     XLSP_T hv_pmos 0.3 1 1 level_track level_hold VDDH \
     XLSP_H hv_pmos 0.3 1 1 level_hold level_track VDDH \
-    XLK_T hv_nmos 3 0.6 2 level_track level_hold VSS \
-    XLK_H hv_nmos 3 0.6 2 level_hold level_track VSS \
-    XBUF_P hv_pmos 4 0.5 2 common level_track VDDH \
+    XLK_T hv_nmos 6 0.6 1 level_track level_hold VSS \
+    XLK_H hv_nmos 6 0.6 1 level_hold level_track VSS \
+    XBUF_P hv_pmos 8 0.5 1 common level_track VDDH \
     XBUF_N hv_nmos 4 0.6 1 common level_track VSS \
     XN1_P hv_pmos 4 0.5 1 n_first common VDDH \
-    XN1_N hv_nmos 3 0.6 2 n_first common VSS \
-    XN2_P hv_pmos 4.5 0.5 8 n_second n_first VDDH \
+    XN1_N hv_nmos 6 0.6 1 n_first common VSS \
+    XN2_P hv_pmos 18 0.5 2 n_second n_first VDDH \
     XN2_N hv_nmos 4 0.6 1 n_second n_first VSS \
-    XN3_P hv_pmos 5 0.5 4 CKN n_second VDDH \
+    XN3_P hv_pmos 10 0.5 2 CKN n_second VDDH \
     XN3_N hv_nmos 5 0.6 6 CKN n_second VSS \
     XP1_P hv_pmos 4 0.5 1 p_first common VDDH \
     XP1_N hv_nmos 4.25 0.6 1 p_first common VSS \
-    XP2_P hv_pmos 6 0.5 $ckp_driver_fingers CKP p_first VDDH \
-    XP2_N hv_nmos 3 0.6 2 CKP p_first VSS \
+    XP2_P hv_pmos 12 0.5 $ckp_driver_fingers CKP p_first VDDH \
+    XP2_N hv_nmos 6 0.6 1 CKP p_first VSS \
     XXA_P hv_pmos 4 0.5 1 p_first n_second VDDH \
-    XXA_N hv_nmos 5 0.6 4 p_first n_second VSS \
+    XXA_N hv_nmos 10 0.6 2 p_first n_second VSS \
     XXB_P hv_pmos 1 0.5 1 n_second p_first VDDH \
     XXB_N hv_nmos 0.5 0.6 1 n_second p_first VSS \
     XXC_P hv_pmos 1 0.5 1 CKP CKN VDDH \
@@ -214,7 +216,15 @@ foreach {row groups} $row_groups {
     } else {
         set starts [list [expr {-0.5 * [group_width [lindex $groups 0]]}]]
     }
-    set row_top($row) 0
+
+    # Align every ring's top with the row's top
+    # A device shorter than its row would otherwise carry its risers past the
+    # tallest device, and the extra Metal2 slows the small lv and shifter nets.
+    set height 0
+    foreach group $groups {
+        foreach name $group { set height [expr {max($height, 2 * [half_height $name])}] }
+    }
+    set row_top($row) [expr {$base + $height}]
     set row_names($row) {}
     foreach group $groups start $starts {
         set x $start
@@ -222,10 +232,9 @@ foreach {row groups} $row_groups {
         foreach name $group {
             if {$previous ne ""} { set x [expr {$x + [gap $previous $name]}] }
             set x0($name) [expr {$x + [half_width $name]}]
-            set y0($name) [expr {$base + [half_height $name]}]
+            set y0($name) [expr {$row_top($row) - [half_height $name]}]
             set x [expr {$x + 2 * [half_width $name]}]
             getcell $device_cell($name) child 0 0 parent $x0($name)um $y0($name)um
-            set row_top($row) [expr {max($row_top($row), $base + 2 * [half_height $name])}]
             lappend row_names($row) $name
             set previous $name
         }
@@ -299,11 +308,12 @@ foreach row {1 2 3} {
 
 # Links between channels and drops to the bottom pins, on Metal4
 # Each link stands on a pin of its net, so it follows the device if a row
-# changes width.
+# changes width. The p_first link stands on the gate of XP2_N, because the
+# gate of XP2_P can fall under the SMP drop.
 set links [list \
     CKN [gate_x XSEN_N] 1 3 \
     n_second [gate_x XN3_P] 1 2 \
-    p_first [gate_x XP2_P] 1 2 \
+    p_first [gate_x XP2_N] 1 2 \
     request_bar [gate_x XLSN_T] 2 3 \
     request [gate_x XLSN_H] 2 3 \
 ]

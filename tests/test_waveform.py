@@ -111,17 +111,15 @@ def test_post_fails_without_a_figure_on_a_garbled_table(tmp_path, monkeypatch, c
 def test_post_fails_on_a_missing_table(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    assert post.main(["dc_levels"]) == 1
+    assert post.main(["wake"]) == 1
     assert capsys.readouterr().out == ""
 
 
-def converter_record(levels, codes_out, tbit=1 / 192e6, step=50e-12, withheld=0, first_code=127):
-    """A converter run: a first frame that tracked nothing, then one level a frame, each code flagged 9.5 periods
-    after its sampling edge from the fifth frame on if VALID is withheld."""
-    levels = [levels[0]] + list(levels)
-    codes_out = [first_code] + list(codes_out)
+def converter_record(levels, codes_out, tbit=1 / 192e6, step=50e-12, withheld=0):
+    """A converter run from its first sampling edge at 4 periods: one level a frame, each code flagged 9.5
+    periods after its sampling edge, from the fifth frame on if VALID is withheld."""
     frame = 12 * tbit
-    first = 3 * tbit
+    first = 4 * tbit
     length = first + (len(levels) + 1) * frame
     time = np.arange(0, length, step)
     clks = np.where(((time - first) % frame) < frame / 2, 0.0, VDD)
@@ -180,13 +178,33 @@ def test_dc_levels_see_a_wrong_code_in_a_withheld_frame():
     assert result["max_err_lsb"] > 2
 
 
-def test_dc_levels_leave_out_the_first_frame():
-    ideal = ideal_codes(LEVELS)
-    result = post.dc_levels(converter_record(LEVELS, ideal, withheld=4, first_code=0), VDD)
-    assert result["max_err_lsb"] < 0.6
+def test_dc_levels_see_a_wrong_code_in_the_first_frame():
+    wrong = ideal_codes(LEVELS)
+    wrong[0] += 3
+    result = post.dc_levels(converter_record(LEVELS, wrong, withheld=4), VDD)
+    assert result["max_err_lsb"] > 2
 
 
 def test_code_read_outside_the_record_fails():
     table = strobe_record([(10e-9, 200)], [12.6e-9])
     with pytest.raises(MeasurementError):
         codes.codes_at(table, VDD, [250e-9])
+
+
+def test_dc_levels_of_a_sample_stop_after_the_sixteen_levels():
+    ideal = ideal_codes(LEVELS)
+    result = post.dc_levels(converter_record(LEVELS[:16], ideal[:16], withheld=4), VDD, ends=False)
+    assert result["max_err_lsb"] < 0.6
+    assert "end_err_lsb" not in result
+
+
+def test_dc_levels_of_a_sample_refuse_end_levels():
+    ideal = ideal_codes(LEVELS)
+    with pytest.raises(MeasurementError):
+        post.dc_levels(converter_record(LEVELS, ideal), VDD, ends=False)
+
+
+def test_dc_levels_at_a_corner_need_both_end_levels():
+    ideal = ideal_codes(LEVELS)
+    with pytest.raises(MeasurementError):
+        post.dc_levels(converter_record(LEVELS[:17], ideal[:17]), VDD)

@@ -2,10 +2,12 @@ Held samples of the sampling core
 .include spice/wire_loads.spice
 .include spice/adc_core.spice
 
-* Tone, warm-up frames, record length and CLKB's rest, set by each bench
+* Tone, warm-up frames, record length, CLKB's rest and step limit, set by each bench
 .param fin=68.25meg
 .param warmup=4
 .param records=16
+.param maxstep=0.2n
+.csparam tmax={maxstep}
 .param tbit=5.208333n tframe={12*tbit}
 .csparam tstop={3*tbit+(warmup+records-1)*tframe+6n}
 
@@ -77,7 +79,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save clks vinps vinns xcore.topp xcore.topn
-tran 0.2n $&tstop
+tran 0.2n $&tstop 0 $&tmax
 let topp = v(xcore.topp)
 let topn = v(xcore.topn)
 wrdata held.txt clks vinps vinns topp topn

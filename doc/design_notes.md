@@ -70,6 +70,9 @@ Each failure met while designing is kept here with its cause and fix, block by b
 | SMP still fell 947 ps after CKN at ss_cold on the extracted core, the delay that gave -50.4 dBc of THD at ss_cold on the schematic before. | The drawn CKN sense node and SMP line add capacitance to a path that pulls up with only VDD of drive. | The CKN sense PMOS grew from 8 to 16 um and the SMP NAND pull-down, inverter pull-up and output pull-down doubled. SMP now falls 596 ps after CKN at ss_cold, and `thd` reads -71.6 dBc there on the extracted core. |
 | Skew on the extracted core read -9.5 ps at tt and -15.3 ps at ff_hot (CKP early). | The drawn devices carry junction areas that the schematic's did not, and the drawn loads of CKN and CKP differ by 8 fF. | The first CKP pull-down XP1_N was trimmed from 5 to 4.25 um, which puts every corner within 6 ps. A weaker CKP driver (60 um) moved CKP earlier still, because it loads p_first less. |
 | LVS of the core failed after a clkgen resize. | The core script named clkgen's input pins by fixed places, and the resize moved them. | clkgen's script writes its pin places to `build/layout/clkgen.pins`, which the core script reads. |
+| LVS of the core shorted SMP to n_second and p_first after the clock generator's wide devices were redrawn in fewer, wider fingers (the simulation budget, below). | With six fingers, the gate of the CKP driver XP2_P fell under SMP's Metal4 drop, where the p_first link stood. | The p_first link stands on the gate of XP2_N, also on p_first. |
+| After the same redraw, CKN came 240 to 400 ps later and at sf_hot the bench measured no second CKP rise. | Each row's devices stood on its bottom edge, so the Metal2 riser of every small device ran past the 16 and 18 um devices to the channel above, and the wire capacitance of request_bar (21 to 41 fF), smp_early, smp_bar and ckn_sense_bar about doubled. | Each device is placed against its row's top edge, which takes every clkgen net's wire capacitance back to or under its value before. |
+| With the CKN pull-down XN3_N in two 15 um fingers, the CKN overshoot above VDDH grew from 94.5 to 100.8 mV at ss_cold and the skew range moved from -6.3 to +4.5 ps to -7.4 to +1.6 ps. | The extracted loads barely differ between fingerings, so the model's dependence on finger width is the likely cause; it was not isolated. | XN3_N keeps six 5 um fingers (96.2 mV, 1.7 mV above the fingering before the redraw). |
 | `dc_levels` on the extracted core read 1.75 LSB at tt, with the level at +0.5625 V two codes low and the level 2.5 LSB inside the lower end 1.5 codes high. | The bench stepped its input 10.5 ns after each sampling edge, during the conversion. Through the off switches' drain-source coupling (the extracted TOPP-to-VINP coupling is 1.66 fF in sampsw alone) the 1.15 V step from +0.5625 V to the lower end level moved the held differential by 6.6 mV during that conversion. | Each step now falls 52 ns after its sampling edge, while the switches track. The feedthrough remains for a moving input, and `convert` carries it. |
 | `convert` read 43.1 dB of SNDR at tt on the extracted core against 44 dB (48.7 dB on the schematic of the first cut). | The input moves during the conversion, and the off switches' source and drain strips couple each input to its own top plate by 1.66 fF. The same converter read 48.0 dB with the tone at 6.75 MHz, which falls in the same bin, and in `thd` at tt the held differential drifted by 5.29 mV per volt of input change after the hold. Capacitors of 1.66 fF from each input to the other side's top plate, added in a copy of that deck, took the drift to -0.01 mV/V. | sampsw draws that neutralizer on each side: a Metal4 plate of the other side's input under a Metal5 plate of the top plate, sized by extracting to 1.64 and 1.67 fF against the strips' 1.70 and 1.68 fF. The drift is 0.11 mV/V at sf_hot on the extracted core, and `convert` reads 47.5 dB at tt with the third set of VCM switches below and 49.0 dB in the final CI run (43.1 dB before). The plates add 2 fF to each top plate, and the reach that `cdac_cap` computes fell by 4.5 to 5.6 mV (table below). |
 
@@ -83,7 +86,7 @@ Each failure met while designing is kept here with its cause and fix, block by b
 | pd raised at time 0 missed the asynchronous reset in Icarus. | No posedge is seen at time 0. | The testbench raises pd at 500 ps. |
 | `dc_levels` at tt on the extracted core stopped with 'timestep too small' at 1372.9 ns, in the last comparison of the upper end level, where the residue was 1.3 mV and the comparator's kickback swung it through zero. | Not found. Gear order 2, 50 iterations a timepoint, or both, stopped at the same instant. | The bridges, the d_cosim model and the reset inverter act after 10 ps instead of 1 ps. That run, and runs with a 0.1 ns step limit or with abstol of 1e-11 and vntol of 1e-5 instead, each ran through with the same codes (0.74 LSB, ends 0.33 LSB). |
 | With the bridges at the routed 0.847 ns instead of 0.9 ns, `convert` at tt stopped with 'timestep too small' at 1435.5 ns and `dc_levels` at tt sample 7 at 310.4 ns (CI run of commit 7c2d8a5), each 0.55 to 0.65 ns after CLKB rose for the last comparison of a frame. | Not found. The moved edges shifted the residues, and a near-balanced last comparison stopped the step control as in the row above. | `abstol` of 1e-11 with `vntol` of 1e-5 stopped again at 373.1 ns. A step limit of 0.1 ns (`tran 0.2n ... 0 0.1n`) ran `dc_levels` sample 7 through in 5% more time, with the same codes as bridges of 0.85 ns (0.85 LSB), so the converter benches that run the comparator (`convert`, `dc_levels`, `wake`, `power`) carried it. With the grant cells of 225 MOS, `dc_levels` runs at 0.2 ns again, with the same codes in 24 of 25 runs, and so does `wake` with the sequencer model's delay of 300 ps (simulation budget, below). |
-| With levels in the frames whose VALID is withheld, `dc_levels` read 93 LSB at sf_hot: the first frame converted -0.5625 V as code 127, a zero input. | TRK rises a period after start, and at sf_hot the level shifter's slow tracking edge flips after the first sampling edge, so the first frame held the top plates' starting value. | The first frame carries no level, and the bench reads the codes of frames 2 to 19 (1.194 us). |
+| With levels in the frames whose VALID is withheld, `dc_levels` read 93 LSB at sf_hot: the first frame converted -0.5625 V as code 127, a zero input. | TRK rises a period after start, and at sf_hot the level shifter's slow tracking edge flips after the first sampling edge, so the first frame held the top plates' starting value. | The first frame carried no level, and the bench read the codes of frames 2 to 19 (1.194 us). `dc_levels` now starts its first sampling edge at 4 periods instead of 3, so that the first frame tracks as long as every later one and carries the first level (1.137 us). The codes at tt and sf_hot were the same as before. |
 | With `xtrtol=14`, seeds 9 and 14 of `dc_levels` stopped with 'timestep too small' at 1.118 and 0.686 us, with a step of 2.5e-22 s, and `wake` at ff_hot with a 0.2 ns step limit likewise at 1.107 us (scratch runs of the decks that the `.ci/run` of commit dde8ae4 wrote). | By d_cosim's source, it runs the sequencer model after each accepted step, and when the model's output comes more than its delay (10 ps) before the end of that step, d_cosim cuts the step back with a breakpoint a third of the delay after the output. Most steps are longer than 10 ps, so most output changes were cut back so. A step of 2.5e-22 s fits such a breakpoint landing just after the last accepted point; the runs do not show it directly. | The model's delay is 300 ps and the output buffers' 0.557 ns, so an output still starts 867 ps after the input bridge's crossing, but the model's delay is longer than any step a converter deck allows and d_cosim posts each output ahead. Both seeds and `wake` at ff_hot then ran through. The two earlier stops of this table may have had the same cause; that was not rerun. |
 
 ### Error-and-noise model
@@ -384,3 +387,5 @@ Each candidate was drawn in a copy of the layout scripts and run through `skew` 
 | Both PMOS switch gates dropped onto the CKN trunk in sampsw | 15.4 ps at tt, 20.9 ps at ff_hot only | barely. The cross-coupled pairs align the edges against a doubled load |
 | The CKP driver drawn with 4 fingers (24 um) instead of 12, the circuit fault of the first cut (`clkgen_weak_ckp_driver`) | at most 7.5 ps, and a CKP rise of 71.7 to 91.3 ps against 47.5 to 68.1 ps without it | no. Neither `skew` nor the edge-time rows (at most 100 ps) catch it. It stays in the configuration as a listed miss |
 | The first CKP pull-down XP1_N drawn with two fingers instead of one (`clkgen_double_ckp_pulldown`) | 42 to 64 ps | yes, at every corner |
+
+After the clock generator was redrawn in fewer, wider fingers (simulation budget, below), the weak driver was drawn with 2 fingers of 12 um instead of 6 and read 0.74 to 6.23 ps of skew and at most 89.9 ps of CKP rise (67.3 ps without it), still not caught, and the doubled pull-down 48 to 64 ps, caught at every corner (`signoff sim` of `skew` at the five corners on copies of the redrawn layout). The long CKP route read 24.3 ps at tt and 35.6 ps at sf_hot, with a CKP rise of 102.2 ps at sf_hot (`signoff sim` of `skew` at tt and sf_hot on a copy).
