@@ -53,17 +53,20 @@ def corner_values(values, row):
 
 
 def deck_supply(run, bench, corner):
-    """The core supply that a bench's deck set at one corner."""
-    deck = run / "spec" / bench / corner / "run.sp"
-    if not deck.is_file():
-        raise MeasurementError(f"{deck}: no such file")
-    found = set(re.findall(r"^\.param\s+vdd\s*=\s*(\S+)\s*$", deck.read_text(), flags=re.MULTILINE | re.IGNORECASE))
+    """The core supply that a bench's deck set at one corner, in the deck or in the header that a command bench's deck includes."""
+    folder = run / "spec" / bench / corner
+    decks = [folder / name for name in ("run.sp", "header.spice") if (folder / name).is_file()]
+    if not decks:
+        raise MeasurementError(f"{folder}: no run.sp or header.spice")
+    found = set()
+    for deck in decks:
+        found |= set(re.findall(r"^\.param\s+vdd\s*=\s*(\S+)\s*$", deck.read_text(), flags=re.MULTILINE | re.IGNORECASE))
     if len(found) != 1:
-        raise MeasurementError(f"{deck}: {len(found)} values of vdd where one is expected")
+        raise MeasurementError(f"{folder}: {len(found)} values of vdd where one is expected")
     try:
         vdd = float(found.pop())
     except ValueError:
-        raise MeasurementError(f"{deck}: vdd is not a number") from None
+        raise MeasurementError(f"{folder}: vdd is not a number") from None
     return vdd
 
 

@@ -297,8 +297,12 @@ runs named in the design notes.
        14 takes 18% off the converter decks; it is taken where it moved no
        code, with 10 in ``dc_levels``, the sequencer model's delay of 300 ps
        (which ended two 'timestep too small' stops), and a switch fit at
-       reltol 1e-5 on eight samples. Not met yet: the ``.ci/run`` of commit
-       285e34d took 64 minutes and its sign-off 425 CPU minutes.
+       reltol 1e-5 on eight samples. The clock generator is drawn in fingers
+       of up to 18 um (103 to 79 MOS in the extracted core), ``dc_levels``
+       carries a level in its first frame and its seeds stop before the end
+       levels. The ``.ci/run`` of commit c475c43 took 57 minutes and its
+       sign-off 371 CPU minutes, within 60 minutes and 400; the aim of 30
+       minutes is missed.
      - The per-bench CPU table and wall time of the final ``.ci/run``, and
        the comparison of the solver settings, in the design notes.
    * - L2

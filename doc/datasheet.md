@@ -68,27 +68,27 @@ The wake-up row below bounds the time from the fall of PD to the first valid cod
 
 ## Results
 
-Every figure comes from the sign-off run (`signoff run signoff/cedfold.toml`) inside one `.ci/run` on a clean clone of commit 285e34d (the plots below name their own runs), at five corners: tt (1.20 V, 3.3 V, 27 C), ss_cold (1.08 V, 3.0 V, -40 C, passives wcs), ff_hot (1.32 V, 3.6 V, 125 C, passives bcs), sf_hot (1.08 V, 3.0 V, 125 C) and fs_cold (1.08 V, 3.0 V, -40 C). Min and Max are taken over the five corners, and a mismatch row's over 20 fixed seeds at tt, where Typical is the tt run without mismatch. Tones are at -1 dBFS. In the Source column, model means the Python error-and-noise model, whose parameters come from block simulations of the same corner and seed. Extracted means that the testbench simulates the netlist extracted from the drawn sampling core (capacitance only), with the DAC switches, comparator and buffer as schematics with estimated wire loads.
+Every figure comes from the sign-off run (`signoff run signoff/cedfold.toml`) inside one `.ci/run` on a clean clone of commit c475c43 (the plots below name their own runs), at five corners: tt (1.20 V, 3.3 V, 27 C), ss_cold (1.08 V, 3.0 V, -40 C, passives wcs), ff_hot (1.32 V, 3.6 V, 125 C, passives bcs), sf_hot (1.08 V, 3.0 V, 125 C) and fs_cold (1.08 V, 3.0 V, -40 C). Min and Max are taken over the five corners, and a mismatch row's over 20 fixed seeds at tt, where Typical is the tt run without mismatch. Tones are at -1 dBFS. In the Source column, model means the Python error-and-noise model, whose parameters come from block simulations of the same corner and seed. Extracted means that the testbench simulates the netlist extracted from the drawn sampling core (capacitance only), with the DAC switches, comparator and buffer as schematics with estimated wire loads.
 
 | Row | Limit | Min | Typical (tt) | Max | Source | Status |
 |---|---|---|---|---|---|---|
-| SNDR at 70.97 MHz, 4096 points (`sndr`) | at least 44 dB | 46.12 dB (ff_hot) | 46.50 dB | 46.95 dB (ss_cold) | model | met; stretch row of 47 dB missed |
-| SNDR at 70.97 MHz over 20 seeds (`sndr_mismatch`) | at least 44 dB | 46.22 dB | 46.50 dB | 47.10 dB | model | met |
-| SNDR of the whole converter at 70.75 MHz, 64 codes (`convert`) | at least 44 dB | | 49.03 dB | | extracted | met, tt only |
-| Held-sample THD at 70.75 MHz, read 4.75 ns after the edge (`thd`) | at most -56 dBc | -75.9 dBc (ff_hot) | -69.2 dBc | -65.7 dBc (ss_cold) | extracted | met; stretch row of -62 dBc met |
-| Model against transistor held-sample THD (`model_agreement`) | within 3 dB | 0.25 dB (tt) | 0.25 dB | 2.38 dB (ff_hot) | model | met |
-| NMOS-to-PMOS turn-off skew (`skew`) | at most 20 ps | 0.46 ps (fs_cold) | 1.06 ps | 5.90 ps (ff_hot) | extracted | met |
-| Skew over 20 seeds (`skew_mismatch`) | at most 20 ps | 0.47 ps | 1.06 ps | 2.08 ps | extracted | met |
-| CKN fall at the switch gates (`ckn_fall`) | at most 100 ps | 57.7 ps (fs_cold) | 66.1 ps | 91.7 ps (sf_hot) | extracted | met |
-| CKP rise at the switch gates (`ckp_rise`) | at most 100 ps | 47.5 ps (fs_cold) | 52.0 ps | 68.1 ps (sf_hot) | extracted | met |
-| Sixteen DC levels after gain and offset removal (`dc_levels`) | at most 1.5 LSB | 0.44 LSB (fs_cold) | 0.47 LSB | 0.80 LSB (ss_cold) | extracted | met |
-| DC levels over 20 seeds (`dc_levels_mismatch`) | at most 1.5 LSB | 0.47 LSB | 0.47 LSB | 0.73 LSB | extracted | met |
-| Levels 2.5 LSB inside each end of full scale (`dc_ends`) | at most 1.5 LSB | 0.15 LSB (fs_cold) | 0.38 LSB | 1.02 LSB (ff_hot) | extracted | met; up to 1.50 LSB over the 20 seeds, which the row does not judge |
+| SNDR at 70.97 MHz, 4096 points (`sndr`) | at least 44 dB | 46.23 dB (ff_hot) | 46.57 dB | 46.92 dB (ss_cold) | model | met; stretch row of 47 dB missed |
+| SNDR at 70.97 MHz over 20 seeds (`sndr_mismatch`) | at least 44 dB | 46.21 dB | 46.57 dB | 46.91 dB | model | met |
+| SNDR of the whole converter at 70.75 MHz, 64 codes (`convert`) | at least 44 dB | | 48.70 dB | | extracted | met, tt only |
+| Held-sample THD at 70.75 MHz, read 4.75 ns after the edge (`thd`) | at most -56 dBc | -74.3 dBc (ff_hot) | -70.0 dBc | -67.2 dBc (ss_cold) | extracted | met; stretch row of -62 dBc met |
+| Model against transistor held-sample THD (`model_agreement`) | within 3 dB | 0.03 dB (sf_hot) | 0.48 dB | 1.77 dB (fs_cold) | model | met |
+| NMOS-to-PMOS turn-off skew (`skew`) | at most 20 ps | 0.58 ps (fs_cold) | 1.69 ps | 6.25 ps (ff_hot) | extracted | met |
+| Skew over 20 seeds (`skew_mismatch`) | at most 20 ps | 1.00 ps | 1.69 ps | 2.88 ps | extracted | met |
+| CKN fall at the switch gates (`ckn_fall`) | at most 100 ps | 56.6 ps (fs_cold) | 64.9 ps | 89.7 ps (sf_hot) | extracted | met |
+| CKP rise at the switch gates (`ckp_rise`) | at most 100 ps | 47.7 ps (fs_cold) | 51.8 ps | 67.3 ps (sf_hot) | extracted | met |
+| Sixteen DC levels after gain and offset removal (`dc_levels`) | at most 1.5 LSB | 0.44 LSB (fs_cold) | 0.47 LSB | 0.79 LSB (ss_cold) | extracted | met |
+| DC levels over 20 seeds (`dc_levels_mismatch`) | at most 1.5 LSB | 0.44 LSB | 0.47 LSB | 1.08 LSB | extracted | met |
+| Levels 2.5 LSB inside each end of full scale (`dc_ends`) | at most 1.5 LSB | 0.15 LSB (fs_cold) | 0.38 LSB | 1.26 LSB (ff_hot) | extracted | met; judged at the corners, and the 20 seeds convert no end level |
 | Wake-up to the first valid code within 2 LSB, worst of three releases (`wake`) | at most 1 us | 0.354 us | 0.354 us | 0.354 us | extracted | met |
-| Error of the first valid code after wake-up (`wake_first_valid`) | at most 2 LSB | 0 LSB | 0 LSB | 0 LSB | extracted | met |
-| Power-down current, VDD and VDDH (`pd_current`) | at most 5 uA | 0.006 uA (ss_cold) | 0.011 uA | 0.86 uA (ff_hot) | extracted | met |
+| Error of the first valid code after wake-up (`wake_first_valid`) | at most 2 LSB | 0 LSB | 1 LSB | 1 LSB (tt) | extracted | met |
+| Power-down current, VDD and VDDH (`pd_current`) | at most 5 uA | 0.006 uA (ss_cold) | 0.010 uA | 0.86 uA (ff_hot) | extracted | met |
 | VREF pin current in power-down (`pd_vref_current`) | at most 2 uA | 0.00002 uA (ss_cold) | 0.010 uA | 1.38 uA (ff_hot) | extracted | met |
-| Total power at 16 MS/s (`power`) | at most 1.0 mW | | 0.802 mW | | extracted, logic from the routed design | met, tt only |
+| Total power at 16 MS/s (`power`) | at most 1.0 mW | | 0.791 mW | | extracted, logic from the routed design | met, tt only |
 | CDAC capacitance of one side (`cdac_size`) | at most 300 fF | | 280.2 fF | | extracted | met, tt only |
 | Worst group's residue at the next comparator edge (`dac_residue`) | at most 0.25 LSB | 0.011 LSB (ff_hot) | 0.029 LSB | 0.226 LSB (ss_cold) | extracted | met |
 | Common-mode buffer phase margin (`cmbuf_pm`) | at least 60 deg | 79.6 deg (fs_cold) | 80.6 deg | 82.2 deg (sf_hot) | schematic | met |
@@ -96,9 +96,9 @@ Every figure comes from the sign-off run (`signoff run signoff/cedfold.toml`) in
 | Setup slack of the routed sequencer (`logic_setup`) | at least 0 ns | | 0.552 ns | | routed design, slow and fast corners | met |
 | Hold slack of the routed sequencer (`logic_hold`) | at least 0 ns | | 0.124 ns | | routed design, slow and fast corners | met |
 | Routing violations of the routed sequencer (`logic_route`) | 0 | | 0 | | routed design | met |
-| Largest hv device voltage above VDDH (`hv_excess`) | at most 50 mV | 81.3 mV (sf_hot) | 92.7 mV | 94.5 mV (ss_cold) | extracted | missed, three attempts recorded |
+| Largest hv device voltage above VDDH (`hv_excess`) | at most 50 mV | 81.7 mV (sf_hot) | 93.8 mV | 96.2 mV (ss_cold) | extracted | missed, three attempts recorded |
 
-The power splits into 0.325 mW analog (0.057 mW on VDD and 0.268 mW on VDDH, the clock generator and switch gates) and 0.477 mW for the routed sequencer, from OpenROAD's power report at the typical Liberty (1.2 V, 25 C) with the activity of 20 converting frames of the sequencer's testbench.
+The power splits into 0.314 mW analog (0.056 mW on VDD and 0.258 mW on VDDH, the clock generator and switch gates) and 0.477 mW for the routed sequencer, from OpenROAD's power report at the typical Liberty (1.2 V, 25 C) with the activity of 20 converting frames of the sequencer's testbench.
 
 In the model at tt, the input-referred error is 1.35 mV of quantization, 0.18 mV of kT/C and 0.36 mV of comparator noise. The comparator noise is an estimate from `.noise` of the comparator held in its integration phase, integrated up to the integrator's noise bandwidth, because ngspice has no periodic noise analysis; it reads 225 to 447 uV over the corners. The comparator offset is untrimmed. The extracted weights of group 2 (2.11 units against 2) and group 6 (31.84 units against 32) cost about 2.5 dB of SNDR against ideal groups.
 
@@ -106,7 +106,7 @@ The Walden figure of merit is
 
 FOM = P / (2^ENOB x fs), with ENOB = (SNDR - 1.76 dB) / 6.02 dB.
 
-With the total power at tt (0.802 mW), the model's SNDR at tt (46.50 dB, ENOB 7.43) and fs of 16 MS/s, it is 290 fJ per conversion step. With the SNDR of 64 transistor codes at tt (49.03 dB, ENOB 7.85) it would be 217 fJ. Note that the input lies in the ninth Nyquist zone, so the figure holds for a 70.97 MHz input and not for a baseband one.
+With the total power at tt (0.791 mW), the model's SNDR at tt (46.57 dB, ENOB 7.44) and fs of 16 MS/s, it is 284 fJ per conversion step. With the SNDR of 64 transistor codes at tt (48.70 dB, ENOB 7.80) it would be 222 fJ. Note that the input lies in the ninth Nyquist zone, so the figure holds for a 70.97 MHz input and not for a baseband one.
 
 ## Plots
 

@@ -202,7 +202,7 @@ The arbiters of the seven groups more than doubled the transistor count of `cdac
 The sign-off of the landed converter took about 588 CPU minutes and its `.ci/run` 7006 s of the 7200 s that CI allows. The converter decks then ran at 8.4 to 8.7 CPU minutes per simulated us and the held-sample decks at 2.6, and the 20 seeds of `dc_levels` were half of the whole. The change that followed cut the cost in five places:
 
 - `cdac_switch` holds 225 MOS instead of 517, so the converter holds 377 instead of 669 (group decisions, above).
-- `dc_levels` reads every frame's code on the bus, so the four frames whose VALID the sequencer withholds after start carry levels. It converts in frames 2 to 19 (1.194 us against 1.39 us). The two levels 2.5 LSB inside the ends of full scale stay in it, because `dc_ends` judges them against the sixteen-level fit of the same run, and a bench of their own would convert the sixteen levels again at five corners, which costs more than the two frames in each of the 20 seeds.
+- `dc_levels` reads every frame's code on the bus, so the four frames whose VALID the sequencer withholds after start carry levels. It converts in frames 2 to 19 (1.194 us against 1.39 us). The two levels 2.5 LSB inside the ends of full scale stay in it, because `dc_ends` judges them against the sixteen-level fit of the same run, and a bench of their own would convert the sixteen levels again at five corners, which costs more than the two frames in each of the 20 seeds. A later change let the bench's command tell a seed from a corner, so the seeds now stop before the end levels (cuts after the run of commit 285e34d, below).
 - `thd` runs the 64-point transistor deck and the model's 16-point fit in one command bench, and `model_check` is gone.
 - `late_decision` starts its frame at once and stops 1.2 ns after the code is published (58.9 ns a case instead of 66 ns).
 - `dc_levels` lets its step grow to 0.2 ns instead of 0.1 ns (10% fewer timepoints, and one code of 25 runs 1 LSB apart, below), and `dac_settle` to 0.1 ns instead of 10 ps.
@@ -266,43 +266,53 @@ Taken: the sequencer model's delay of 300 ps in every converter deck; `xtrtol=14
 
 #### CPU time of the CI runs
 
-Four `.ci/run`s were made on clean clones (HOME empty, CI=true, a read-only copy of the shared folder beside them), with 8 cores. The CPU minutes are the analysis times that each ngspice run prints, tabulated by `python3 -m cedfold.cpu_table build/signoff/cedfold`. They are not a fair measure of the work: `dc_levels` ran the same 25 decks with the same codes in the runs of commits ccd32c3 and 285e34d and took 153.2 and 190.6 CPU minutes. The logic benches run no ngspice deck and print no time.
+Five `.ci/run`s were made on clean clones (HOME empty, CI=true, a read-only copy of the shared folder beside them), with 8 cores. The CPU minutes are the analysis times that each ngspice run prints, tabulated by `python3 -m cedfold.cpu_table build/signoff/cedfold`. They are not a fair measure of the work: `dc_levels` ran the same 25 decks with the same codes in the runs of commits ccd32c3 and 285e34d and took 153.2 and 190.6 CPU minutes. The logic benches run no ngspice deck and print no time.
 
-| | commit e476b85 | commit dde8ae4 | commit ccd32c3 | commit 285e34d (final) |
-|---|---|---|---|---|
-| Changes against the column before | | CLKB held still in the held-sample deck, `dc_levels` allowed a 0.2 ns step, `dac_settle` a 0.1 ns step | CLKB toggling again; the sequencer model's 300 ps delay, `xtrtol` of 10 in `dc_levels` and 14 in `wake`, `late_decision`, `runt`, `pd_current` and `power`, a 0.2 ns step in `wake`, the comparator deck's 100 ps step and noise deck | the switch fit at reltol 1e-5 with CLKB at rest, eight samples after three warm-up frames |
-| `.ci/run`, wall time | not taken apart from `make check` | not taken | 4247 s (70.8 min) | 3854 s (64.2 min) |
-| `make check`, wall time | 4268 s (71.1 min) | about 3540 s (59 min) to its failure | 4244 s | 3849 s |
-| Sign-off rows, wall time | 3422 s | 2854 s | 3121 s | 3176 s |
-| Planted faults, wall time | 784 s | 620 s | 1067 s, with scratch runs of the fit deck sharing the machine | 607 s |
-| CPU minutes in all | 457.9 | 380.3 | 422.2 | 424.8 |
-| Verdict | SIGNOFF OPEN, exit 0 | SIGNOFF FAIL: `model_agreement` 4.05 dB at sf_hot | SIGNOFF OPEN, exit 0 | SIGNOFF OPEN, exit 0 |
-
-By bench (runs; simulated length a run; CPU minutes):
-
-| Bench | Runs | Simulated a run | e476b85 | ccd32c3 | 285e34d |
+| | commit e476b85 | commit dde8ae4 | commit ccd32c3 | commit 285e34d | commit c475c43 (final) |
 |---|---|---|---|---|---|
-| fault cdac_array_column_group: model | 5 | as `model` | 12.8 | 17.4 | 9.8 |
-| fault clkgen_double_ckp_pulldown: skew | 5 | 80 ns | 1.4 | 1.4 | 1.1 |
-| fault clkgen_weak_ckp_driver: skew | 5 | 80 ns | 1.4 | 1.3 | 1.0 |
-| fault sampling_core_long_ckp_route: skew | 5 | 80 ns | 1.7 | 1.6 | 1.1 |
-| fault sequencer_short_wake: logic_bench | 1 | logic simulation | not printed | not printed | not printed |
-| cdac_cap, cmbuf_loop, cmbuf_op | 1, 5, 5 | AC, operating point and 1.2 us | 0.0 | 0.0 | 0.0 |
-| convert | 1 | 4.33 us | 27.8 | 28.2 | 33.2 |
-| dac_settle | 5 | 0.16 us | 12.0 (10 ps step) | 2.6 | 1.9 |
-| dc_levels | 25 | 1.194 us | 182.4 (0.1 ns step) | 153.2 | 190.6 |
-| hv_stress | 5 | 80 ns | 1.1 | 1.5 | 1.2 |
-| late_decision | 5 | 10 x 58.9 ns | 22.4 | 18.3 | 14.5 |
-| model | 25 | held fit (1.21 us, then 0.65 us at reltol 1e-5), 0.35 us comparator, AC | 82.2 | 80.2 | 63.9 |
-| pd_current | 5 | 0.26 us | 1.4 | 1.7 | 1.3 |
-| power | 1 | 0.395 us | 3.1 | 2.4 | 1.6 |
-| runt | 5 | 12 x 52.4 ns | 11.7 | 11.5 | 7.7 |
-| skew | 25 | 80 ns | 6.2 | 6.7 | 7.6 |
-| thd | 5 | held fit as `model`, and 4.21 us | 55.8 | 63.4 | 63.7 |
-| wake | 5 | 1.322 us | 34.5 | 30.9 | 24.7 |
-| all that printed a time | 147 | | 457.9 | 422.2 | 424.8 |
+| Changes against the column before | | CLKB held still in the held-sample deck, `dc_levels` allowed a 0.2 ns step, `dac_settle` a 0.1 ns step | CLKB toggling again; the sequencer model's 300 ps delay, `xtrtol` of 10 in `dc_levels` and 14 in `wake`, `late_decision`, `runt`, `pd_current` and `power`, a 0.2 ns step in `wake`, the comparator deck's 100 ps step and noise deck | the switch fit at reltol 1e-5 with CLKB at rest, eight samples after three warm-up frames | the clock generator in fewer, wider fingers; `dc_levels` with a level in its first frame and no end levels in the seeds; the fit's 1 ns step limit; `xtrtol=10` in `convert` (next section) |
+| `.ci/run`, wall time | not taken apart from `make check` | not taken | 4247 s (70.8 min) | 3854 s (64.2 min) | 3411 s (56.8 min) |
+| `make check`, wall time | 4268 s (71.1 min) | about 3540 s (59 min) to its failure | 4244 s | 3849 s | 3407 s |
+| Sign-off rows, wall time | 3422 s | 2854 s | 3121 s | 3176 s | 2799 s |
+| Planted faults, wall time | 784 s | 620 s | 1067 s, with scratch runs of the fit deck sharing the machine | 607 s | 559 s |
+| CPU minutes in all | 457.9 | 380.3 | 422.2 | 424.8 | 370.5 |
+| Verdict | SIGNOFF OPEN, exit 0 | SIGNOFF FAIL: `model_agreement` 4.05 dB at sf_hot | SIGNOFF OPEN, exit 0 | SIGNOFF OPEN, exit 0 | SIGNOFF OPEN, exit 0 |
 
-The final run took 64.2 minutes and 424.8 CPU minutes against the 60 minutes and 400 CPU minutes that the sign-off must fit, so the budget is still missed, by 7% and 6%. What was taken cut about 20% of the model's runs and of the planted faults' wall time (784 to 607 s) and 10 to 18% of the converter decks' Newton iterations, but the measured CPU time of the same decks varies by up to 24% between runs, and `dc_levels` (25 runs of the whole converter) is still 45% of the whole. The cuts left are: `xtrtol=10` in `convert` (the same codes as 7 with the 300 ps delay); the first frame of `dc_levels` carrying a level, with its sampling edges 3 tbit later, which saves 4% of it; and, at a cost, a tolerance that `dc_levels` can take beyond 10 with a reference run at reltol 1e-5 for each moved code. A `xtrtol=14` in `dc_levels` moved a code in 4 of 20 seeds, and the one checked moved away from the finer run.
+By bench (runs; simulated length a run in the final run; CPU minutes):
+
+| Bench | Runs | Simulated a run | e476b85 | ccd32c3 | 285e34d | c475c43 |
+|---|---|---|---|---|---|---|
+| fault cdac_array_column_group: model | 5 | as `model` | 12.8 | 17.4 | 9.8 | 9.0 |
+| fault clkgen_double_ckp_pulldown: skew | 5 | 80 ns | 1.4 | 1.4 | 1.1 | 1.0 |
+| fault clkgen_weak_ckp_driver: skew | 5 | 80 ns | 1.4 | 1.3 | 1.0 | 1.0 |
+| fault sampling_core_long_ckp_route: skew | 5 | 80 ns | 1.7 | 1.6 | 1.1 | 1.1 |
+| fault sequencer_short_wake: logic_bench | 1 | logic simulation | not printed | not printed | not printed | not printed |
+| cdac_cap, cmbuf_loop, cmbuf_op | 1, 5, 5 | AC, operating point and 1.2 us | 0.0 | 0.0 | 0.0 | 0.0 |
+| convert | 1 | 4.33 us | 27.8 | 28.2 | 33.2 | 27.7 |
+| dac_settle | 5 | 0.16 us | 12.0 (10 ps step) | 2.6 | 1.9 | 2.1 |
+| dc_levels | 25 | 1.137 us at the corners, 1.012 us for a seed (1.194 us before) | 182.4 (0.1 ns step) | 153.2 | 190.6 | 148.6 |
+| hv_stress | 5 | 80 ns | 1.1 | 1.5 | 1.2 | 1.1 |
+| late_decision | 5 | 10 x 58.9 ns | 22.4 | 18.3 | 14.5 | 18.0 |
+| model | 25 | held fit (0.65 us at reltol 1e-5), 0.35 us comparator, AC | 82.2 | 80.2 | 63.9 | 58.7 |
+| pd_current | 5 | 0.26 us | 1.4 | 1.7 | 1.3 | 1.2 |
+| power | 1 | 0.395 us | 3.1 | 2.4 | 1.6 | 1.9 |
+| runt | 5 | 12 x 52.4 ns | 11.7 | 11.5 | 7.7 | 9.8 |
+| skew | 25 | 80 ns | 6.2 | 6.7 | 7.6 | 6.3 |
+| thd | 5 | held fit as `model`, and 4.21 us | 55.8 | 63.4 | 63.7 | 60.0 |
+| wake | 5 | 1.322 us | 34.5 | 30.9 | 24.7 | 23.2 |
+| all that printed a time | 147 | | 457.9 | 422.2 | 424.8 | 370.5 |
+
+The final run took 56.8 minutes and 370.5 CPU minutes, within the 60 minutes and 400 CPU minutes that the sign-off must fit, by 5% and 7%. The aim of 30 minutes is missed, and so is a sign-off that would fit CI's 120 minutes on 2 cores (about 200 CPU minutes). The sign-off rows kept 7.7 of the 8 cores busy on average (358 CPU minutes in 2799 s). The planted faults' 559 s are set by the model's column fault, whose five `model` runs go one after another on one core (the faults share the cores, 8 // 5 = 1 each), about 110 s each. `late_decision` and `runt`, whose decks did not change, took 24% and 27% more CPU time than in the run before, which shows the scatter of the measure again.
+
+#### Cuts after the run of commit 285e34d
+
+- The clock generator's wide devices are drawn in fingers of up to 18 um instead of 6 um (`layout/clkgen.tcl`), with each gate still contacted at one end. Salicided gate poly is 7 ohm/sq (process specification, Rsil), so an 18 um finger at L of 0.5 um has about 85 ohm of distributed gate resistance and, with about 55 fF of gate, a time constant near 5 ps against edges of 100 ps. Magic extracts every finger as a device, and each device is one more model evaluation in every Newton iteration of every bench that holds the core. The extracted core went from 103 to 79 MOS (clkgen from 83 to 59) and the converter from 377 to 353. A scratch copy of a 0.25 us slice of `dc_levels` at tt with every set of parallel fingers of the extracted core merged into one device with a multiplier (103 to 54 MOS) spent 12% less load time an iteration; the drawn change removes 24 of the 49 devices that the merge removed. The CKN pull-down XN3_N keeps six 5 um fingers (drawn sampling core, above). Skew, edge times and the hv excess at the five corners before and after: skew -1.06 / +5.89 / -5.90 / +3.30 / +0.46 ps against -1.69 / +4.45 / -6.25 / +2.00 / -0.58 ps (tt, ss_cold, ff_hot, sf_hot, fs_cold), CKN fall at most 91.7 against 89.7 ps, CKP rise at most 68.1 against 67.3 ps, hv excess 94.5 against 96.2 mV at ss_cold. The core grew from 84.9 x 123.5 um to 84.9 x 154.5 um, and the power on VDDH at tt fell from 0.268 to 0.258 mW.
+- `dc_levels` puts its first sampling edge at 4 periods instead of 3 (`tfirst` in `benches/converter.inc`), so that its first frame tracks as long as every later one and carries the first level, and the run is 57 ns shorter. At tt and sf_hot the sixteen levels and the two end levels gave the same codes as the frames 2 to 19 of the run before (`signoff sim` of the bench on an intermediate drawing of the clock generator, so only the codes are compared).
+- `dc_levels` is a command bench (`cedfold/dc_bench.py`). It writes `benches/dc_levels.sp` out with its includes, as a deck bench gets it, and sets `ends=0` when `SIGNOFF_SEED` names a mismatch sample, so that a seed stops after the sixteen levels (1.012 us). Only the corners convert the two end levels that `dc_ends` judges, and the seeds no longer show their end errors (up to 1.50 LSB over the 20 seeds of the run of commit 285e34d). The seeds draw their mismatch in a new order with the redrawn core, so their codes do not compare with the run before.
+- The switch fit's step may grow to 1 ns (`maxstep` in `benches/model/held.sp`), where the sample is held unread and CLKB rests. On the fit deck of the run of commit 285e34d at tt it took 9% of the Newton iterations off (45,660 to 41,648), moved no held value by more than 15 uV (0.003 LSB) and the model's 64-sample THD by 0.12 dB. The 64-sample deck keeps 0.2 ns, because CLKB toggles through it and a 1 ns limit saved nothing there: at reltol 1e-5 with CLKB at rest it took 142 and 149 s for 16 frames with 0.2 and 1 ns against 120 s for the deck in use (three runs started together).
+- `convert` runs at `xtrtol=10` (same codes as 7 with the sequencer model's 300 ps delay, table above). With the redrawn core it read 48.70 dB, against 49.03 dB before.
+
+With the bench changed to a command, the datasheet plots read a command bench's supply from the header that signoff writes beside its deck (`deck_supply` in `cedfold/datasheet_plots.py`); the first drawing stopped on `dc_levels` with no vdd in its deck.
 
 ### Skew and held-sample THD, extracted against schematic
 
@@ -341,17 +351,19 @@ An earlier run on the schematic core, before the CKP chain was trimmed for the d
 
 `model` and `thd` are command benches (`cedfold/model_bench.py`) that simulate the sample's own netlists through the decks in `benches/model/`. Both fit the switch on 8 held samples of a 68.25 MHz tone at -1 dBFS on the whole converter core, with the comparator idle and three frames of warm-up, each read 4.75 ns after its sampling edge, at reltol 1e-5 with CLKB at rest while the sample is held unread (below). The held samples are fitted to a third-order polynomial of input level and slope (seven terms, so eight samples leave one degree of freedom and the fit's rms says little). `model` adds an AC run of the CDAC that reads each bus's capacitance to both top plates, and the comparator's offset on a 1 mV-a-period ramp with the `.noise` estimate of its integration phase in a deck of its own, and converts 4096 points of a -1 dBFS tone of 18169 cycles (`cedfold/model.py`). `thd` adds 64 held samples of the 70.75 MHz tone (283 cycles) on the transistors, read at the same instant, and compares their THD with the model's for the same 64 edges.
 
-Figures from the `.ci/run` of commit 285e34d (simulation budget, above):
+Figures from the `.ci/run` of commit c475c43 (simulation budget, above), with the clock generator drawn in fewer, wider fingers and the fit's step allowed to grow to 1 ns while the sample is held unread:
 
 | Corner | SNDR, model (dB) | Held THD at 70.75 MHz, transistors / model (dBc) | Agreement (dB) | Fit rms, one spare degree of freedom (mV) | Comparator noise, estimate (uV) |
 |---|---|---|---|---|---|
-| tt | 46.50 | -69.21 / -69.46 | 0.25 | 0.003 | 318 |
-| ss_cold | 46.95 | -65.69 / -66.91 | 1.22 | 0.002 | 225 |
-| ff_hot | 46.12 | -75.94 / -73.56 | 2.38 | 0.004 | 447 |
-| sf_hot | 46.42 | -70.56 / -69.09 | 1.47 | 0.005 | 420 |
-| fs_cold | 46.71 | -67.77 / -66.40 | 1.37 | 0.004 | 260 |
+| tt | 46.57 | -69.96 / -69.48 | 0.48 | 0.004 | 318 |
+| ss_cold | 46.92 | -67.17 / -66.92 | 0.25 | 0.003 | 225 |
+| ff_hot | 46.23 | -74.33 / -72.67 | 1.65 | 0.004 | 447 |
+| sf_hot | 46.41 | -69.29 / -69.26 | 0.03 | 0.006 | 420 |
+| fs_cold | 46.66 | -67.96 / -66.19 | 1.77 | 0.008 | 260 |
 
-Over the 20 seeds the model reads 46.22 to 47.10 dB. The comparator's noise estimate exceeds its 0.40 mV design budget at ff_hot and sf_hot; the model carries it. The stretch row of 47 dB is missed at every corner, most by the weights of groups 6 and 2 (top-plate capacitance, above).
+The `.ci/run` of commit 285e34d, before both changes, read 0.25, 1.22, 2.38, 1.47 and 1.37 dB of agreement at the same corners.
+
+Over the 20 seeds the model reads 46.21 to 46.91 dB. The comparator's noise estimate exceeds its 0.40 mV design budget at ff_hot and sf_hot; the model carries it. The stretch row of 47 dB is missed at every corner, most by the weights of groups 6 and 2 (top-plate capacitance, above).
 
 With the former fit (sixteen samples at reltol 1e-4 with CLKB toggling, the `.ci/run` of commit e476b85) the agreement was thin at ss_cold (2.69 dB against 3 dB), where the held samples are still moving by 0.12 mV in the 0.5 ns before the read and the fit left 0.08 mV rms. It also moved by several dB with the simulation's step pattern: the same benches with CLKB held still in the held-sample deck (commit dde8ae4) read 0.70 dB at ss_cold and 4.05 dB at sf_hot, and with KLU and `trtol=14` 0.80 dB at ss_cold, each the transistors' THD and the model's moving apart by up to 2.6 dB. 
 
@@ -374,7 +386,7 @@ So the error follows the truncation tolerance (reltol times trtol), not the Newt
 
 ### Power at 16 MS/s
 
-`power` at tt reads 0.802 mW in the final run: 0.325 mW analog from the transistors (0.057 mW on VDD, 0.268 mW on VDDH) and 0.477 mW for the routed sequencer, from OpenROAD's power report at the typical Liberty (1.2 V, 25 C) with the activity of 20 converting frames of the sequencer testbench's VCD. With the group arbiters it read 0.809 mW (0.063 mW on VDD). The clock generator and switch gates on VDDH take 268 uW against their 150 uW budget, and the sequencer 477 uW against 500 uW. The Walden figure of merit is in the datasheet.
+`power` at tt reads 0.791 mW in the `.ci/run` of commit c475c43: 0.314 mW analog from the transistors (0.056 mW on VDD, 0.258 mW on VDDH) and 0.477 mW for the routed sequencer, from OpenROAD's power report at the typical Liberty (1.2 V, 25 C) with the activity of 20 converting frames of the sequencer testbench's VCD. With the group arbiters it read 0.809 mW (0.063 mW on VDD), and with the clock generator in 6 um fingers 0.802 mW (0.268 mW on VDDH). The clock generator and switch gates on VDDH take 258 uW against their 150 uW budget, and the sequencer 477 uW against 500 uW. The Walden figure of merit is in the datasheet.
 
 ### Planted layout faults
 
