@@ -5,7 +5,7 @@ import re
 import sys
 
 from cedfold import post
-from cedfold.model_bench import setting, simulate_deck
+from cedfold.model_bench import set_parameters, setting, simulate_deck
 from cedfold.waveform import MeasurementError, figure, read_table
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -41,8 +41,7 @@ def main():
     try:
         folder = post.run_folder()
         ends = with_ends(os.environ.get("SIGNOFF_SEED", ""))
-        lines = expand(DECK)
-        lines = [f".param ends={int(ends)}" if re.match(r"^\.param ends=", line) else line for line in lines]
+        lines = set_parameters(expand(DECK), {"ends": int(ends)})
         print(f"dc_levels bench: converting the sixteen levels{' and the two end levels' if ends else ''}", flush=True)
         simulate_deck(lines, folder, "dc_levels.sp")
         figures = post.dc_levels(read_table(folder / "codes.txt"), float(setting("SIGNOFF_VDD")), ends)

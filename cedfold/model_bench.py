@@ -96,17 +96,22 @@ def write_deck(lines, folder, options=None):
     return deck
 
 
-def template_lines(template, parameters=None):
-    """A deck of benches/model with project paths made absolute and its parameters set."""
-    lines = (DECKS / template).read_text().splitlines()
-    body = [lines[0]]
-    for line in lines[1:]:
-        line = re.sub(r"^\.include spice/", f".include {ROOT}/spice/", line)
+def set_parameters(lines, parameters):
+    """A deck's lines with each named .param line given its new value."""
+    body = []
+    for line in lines:
         for name, value in (parameters or {}).items():
             if re.match(rf"^\.param {name}=", line):
                 line = f".param {name}={value}"
         body.append(line)
     return body
+
+
+def template_lines(template, parameters=None):
+    """A deck of benches/model with project paths made absolute and its parameters set."""
+    lines = (DECKS / template).read_text().splitlines()
+    body = [lines[0]] + [re.sub(r"^\.include spice/", f".include {ROOT}/spice/", line) for line in lines[1:]]
+    return set_parameters(body, parameters)
 
 
 def simulate_deck(lines, folder, name, expect=(), options=None):
