@@ -10,7 +10,7 @@ The input is sampled on the top plates of a binary-weighted capacitive DAC by th
 |---|---|---|---|
 | VINP, VINN | input | 0.3 to 0.9 V | IF input, 1.2 Vpp differential full scale at 0.6 V common mode |
 | VREF | input | 0.6 V | reference, to be decoupled outside the macro with 100 nF |
-| IBIAS | input | 10 uA | bias current sunk by the macro |
+| IBIAS | input | 10 uA | bias current sunk by the macro, also in power-down |
 | CLKS | input | VDD | 16 MHz sample clock, the input is sampled on its falling edge |
 | CLKB | input | VDD | 192 MHz bit clock, 12 periods per CLKS period |
 | PD | input | VDD | power-down, active high, asynchronous |
@@ -47,7 +47,9 @@ The input is sampled on the falling edge of CLKS, which must coincide with a fal
 | 0 | CLKS falls, the switches open and the top plates hold the input |
 | 1 to 8 | one comparison per period, made in the CLKB high phase, from the MSB down |
 | 9 | CODE changes on the falling edge that starts the period, VALID rises half a period later, the DAC returns to VCM and TRK rises |
-| 9 to 12 | the switches track the input from the flip of the clock generator's level shifter until CLKS falls, 8 to 10 ns at most corners and about 5.5 ns at sf_hot |
+| 9 to 12 | the switches track the input from the flip of the clock generator's level shifter until CLKS falls, 8 to 10 ns at tt, ss_cold, ff_hot and fs_cold and about 5.5 ns at sf_hot |
+
+The track times in the table are those of the five sign-off corners (Results, below). With slow transistors at VDD 1.08 V, VDDH 3.6 V and 125 C the level shifter flips later and the switches track for less than this.
 
 ### CODE and VALID
 
@@ -55,7 +57,9 @@ CODE changes on a CLKB falling edge, 9 CLKB periods (46.9 ns) after the sampling
 
 ### Power-down and wake-up
 
-While PD is high, CODE is held at zero and VALID low, even with the clocks stopped. The sampling switches are open, both clocks are blocked at the input of every block, the divider that feeds VCM is disconnected and the bias mirror from IBIAS is off. No block then draws bias current, and both supplies carry only leakage. The clocks may keep running.
+While PD is high, CODE is held at zero and VALID low, even with the clocks stopped. The sampling switches are open, both clocks are blocked at the input of every block, the divider that feeds VCM is disconnected and the bias mirror from IBIAS is off, so neither supply draws bias current and both carry only leakage. The IBIAS pin still sinks the bias source's current through its diode. To save that current, turn the bias source off with PD. The clocks may keep running.
+
+Hold PD high while the supplies come up and until VREF has settled. The sequencer is reset only by PD, and the wake-up figures assume a settled VREF.
 
 The wake-up sequence is as follows:
 

@@ -99,7 +99,7 @@ Each failure met while designing is kept here with its cause and fix, block by b
 | With CLKB held still in the held-sample deck, which took 22% off `thd` and 30% off `model`, `model_agreement` read 4.05 dB at sf_hot against 3 dB (`.ci/run` of commit dde8ae4), and 0.70 dB at ss_cold against 2.69 dB with CLKB toggling. | The comparator is idle in the held deck, so CLKB reaches only its clock gate, yet the held values moved by up to 0.2 mV at tt, in a pattern that does not follow the input, and the transistors' and the model's THD moved apart by up to 2.6 dB. Not separated by a run. | CLKB toggles again, as in the converter (error-and-noise model, below). |
 | With CLKB at rest in the held deck from just after the read until a period before the next tracking phase (16 of its 24 edges a frame, 21% of the fit deck's timepoints at tt), `model_agreement` read 4.88 dB at ss_cold, and held values moved by up to 0.33 mV (`signoff sim` of `thd` at four corners). | The numerical error of the held decks. At reltol 1e-4 a held value carries up to 1.5 mV of error against the same deck at reltol 1e-5, most of it a gain and delay that the fit takes out, and up to 0.3 mV that follows the step pattern, so any change of the step pattern moves the 16-point fit's cubic terms and the model's THD by up to 2.5 dB. At reltol 1e-5 the same rest of CLKB moved no held value by more than 25 uV (error-and-noise model, below). | The switch fit runs the held deck (`benches/model/held.sp`, with `clkb_rest=1`) at reltol 1e-5 with CLKB at rest while the sample is held unread, and the fit takes eight samples after three warm-up frames instead of sixteen after four, which costs 27% fewer timepoints than the deck before. The 64-sample deck keeps CLKB toggling and reltol 1e-4, whose cost at 1e-5 the budget cannot take (error-and-noise model, below). |
 | The held deck's operating point failed at sf_hot with KLU ('Transient op failed'). | TRK started low, so the top plates floated at the operating point, and KLU found no solution where the sparse solver did. | The held deck starts with TRK high, so the top plates are tied to the input at the operating point. |
-| The switches track for about 5.5 ns at sf_hot and 8 to 10 ns at the other corners, against the architecture's 10 ns. | The level shifter's tracking edge is slow on purpose (its request inverter and tracking pull-down were made weak against the keepers, clock generator above), and at sf_hot its pull-down, a slow lv-driven NMOS at 125 C, flips the latch about 10 ns after TRK rises (level_hold falls over 4 ns, and CKN rises 11.8 ns into the frame). | Not mended yet. Every row holds at sf_hot (held-sample THD -64.2 dBc at the former 2.6 ns read and -69.0 dBc settled, SNDR of the model 46.2 dB), and the open item `track_window` in `signoff/pending` carries the figure. Moving TRK 53 ps earlier (0.9 to 0.847 ns) moved the sampling instant at sf_hot by about 2 ps (held samples shift by 0.49 mV rms, correlated with the input's slope), a delay that no distortion figure shows. |
+| The switches track for about 5.5 ns at sf_hot and 8 to 10 ns at the other sign-off corners, against the architecture's 10 ns. | The level shifter's tracking edge is slow on purpose (its request inverter and tracking pull-down were made weak against the keepers, clock generator above), and at sf_hot its pull-down, a slow lv-driven NMOS at 125 C, flips the latch about 10 ns after TRK rises (level_hold falls over 4 ns, and CKN rises 11.8 ns into the frame). | Not mended yet. Every row holds at sf_hot (held-sample THD -64.2 dBc at the former 2.6 ns read and -69.0 dBc settled, SNDR of the model 46.2 dB), and the open item `track_window` in `signoff/pending` carries the figure. Moving TRK 53 ps earlier (0.9 to 0.847 ns) moved the sampling instant at sf_hot by about 2 ps (held samples shift by 0.49 mV rms, correlated with the input's slope), a delay that no distortion figure shows. |
 
 ## Recorded runs
 
